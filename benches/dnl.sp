@@ -1,0 +1,79 @@
+DAC path into 1 kOhm: one operating point per code
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/stim_dac.spice
+.include ../cells/stim_cascode.spice
+.include ../cells/stim_lowside.spice
+.include ../cells/stim_highside.spice
+.include ../cells/stim_comp.spice
+.param vdd=1.8 hvdd=9.5 code=15
+
+* supplies
+VLVDD lvdd 0 {vdd}
+VHVDD hvdd 0 {hvdd}
+VVHL vhl_source 0 {hvdd-5}
+RVHL vhl_source vhl 100
+
+* reference current from a PMOS mirror on its own supply
+VBIAS bias 0 {vdd}
+IREFIN mirror 0 15u
+XMREF mirror mirror bias bias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT mirror_out mirror bias bias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VIREF mirror_out iref 0
+
+* static pins through kit buffers: phase 1 with E0 active
+VHIGH high 0 {vdd}
+VLOW low 0 0
+VB0 b0_pin 0 {vdd*(code-2*floor(code/2))}
+VB1 b1_pin 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VB2 b2_pin 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VB3 b3_pin 0 {vdd*floor(code/8)}
+XBUFB0 b0_pin 0 0 lvdd lvdd b0 sky130_fd_sc_hd__buf_2
+XBUFB1 b1_pin 0 0 lvdd lvdd b1 sky130_fd_sc_hd__buf_2
+XBUFB2 b2_pin 0 0 lvdd lvdd b2 sky130_fd_sc_hd__buf_2
+XBUFB3 b3_pin 0 0 lvdd lvdd b3 sky130_fd_sc_hd__buf_2
+XBUFEN high 0 0 lvdd lvdd en sky130_fd_sc_hd__buf_2
+XBUFH0 low 0 0 lvdd lvdd h0 sky130_fd_sc_hd__buf_2
+XBUFH1 high 0 0 lvdd lvdd h1 sky130_fd_sc_hd__buf_2
+XBUFG0 low 0 0 lvdd lvdd g0 sky130_fd_sc_hd__buf_2
+XBUFG1 low 0 0 lvdd lvdd g1 sky130_fd_sc_hd__buf_2
+XBUFD0 high 0 0 lvdd lvdd d0 sky130_fd_sc_hd__buf_2
+XBUFD1 low 0 0 lvdd lvdd d1 sky130_fd_sc_hd__buf_2
+
+* load: E1 at HVDD through SWH1, 1 kOhm, E0 into the DAC through SWD0
+VSENSE e1 load 0
+RLOAD load e0 1k
+
+* DAC path
+XDAC dx iref b0 b1 b2 b3 en ibc lvdd 0 stim_dac
+XCAS dt dx lvdd 0 stim_cascode
+XLOW e0 e1 dt g0 g1 d0 d1 gon0 gon1 vhl lvdd 0 stim_lowside
+XHIGH e0 e1 h0 h1 on0 on1 hvdd vhl lvdd 0 stim_highside
+XCOMP dx ibc en cmp lvdd 0 stim_comp
+
+.control
+let current = vector(16)
+let k = 0
+while k < 16
+  alterparam code = $&k
+  reset
+  op
+  let current[k] = i(vsense)
+  let k = k + 1
+end
+let lsb = (current[15] - current[0]) / 15
+let steps = vector(16)
+let inl = (current - current[0]) / lsb - steps
+let dnl = vector(15)
+let k = 1
+while k < 16
+  let dnl[k-1] = (current[k] - current[k-1]) / lsb - 1
+  let k = k + 1
+end
+let dnl_lsb = vecmax(abs(dnl))
+let inl_lsb = vecmax(abs(inl))
+let lsb_ua = lsb * 1e6
+let full_scale_ma = current[15] * 1e3
+print dnl_lsb inl_lsb lsb_ua full_scale_ma
+.endc
+
+.end

@@ -1,0 +1,44 @@
+Whole channel at rest: supplies ramped from zero, clock stopped
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/stim_channel.spice
+.param vdd=1.8 hvdd=9.5
+
+* supplies ramp up over 10 us, HVDD and its 5 V rail first
+VLVDD lvdd 0 pwl(0 0 20u 0 30u {vdd})
+VHVDD hvdd 0 pwl(0 0 10u {hvdd})
+VVHL vhl_source 0 pwl(0 0 10u {hvdd-5})
+RVHL vhl_source vhl 100
+
+* reference mirror, its input always on
+VBIAS bias 0 {vdd}
+IREFIN mirror 0 15u
+XMREF mirror mirror bias bias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT mirror_out mirror bias bias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VIREF mirror_out iref 0
+
+* pins held low through 1 kOhm, reset released after the supplies
+VCLK clk_source 0 0
+RCLK clk_source clk 1k
+VRST rst_source 0 pwl(0 0 50u 0 50.002u {vdd})
+RRST rst_source rst_n 1k
+VLOW low 0 0
+RS0 low state0 1k
+RS1 low state1 1k
+RPOL low pol 1k
+RC0 low code0 1k
+RC1 low code1 1k
+RC2 low code2 1k
+RC3 low code3 1k
+
+* electrode
+RELEC e0 middle 1k
+CELEC middle e1 33n
+
+XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 stim_channel
+
+.tran 100n 300u
+
+.meas tran supply avg par('i(viref)-i(vlvdd)-i(vhvdd)-i(vvhl)') from=250u to=300u
+.meas tran i_na param='supply*1e9'
+
+.end

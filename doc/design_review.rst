@@ -1,0 +1,95 @@
+Design review
+=============
+
+The channel plan was reviewed before design by readers who had only the specification and the plan. Each
+finding below was shown with a failing case and fixed in the plan before any circuit was drawn. A second
+reading of the plan added two reset cases (9 and 10), which were fixed in the logic as it was written.
+
+The last column names the test or run that covers each finding, and whether it exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ff_hot LVDD is 1.98 V, the 1.8 V rating itself. Kit cells overshoot their rails by up to 0.13 V for
+       5 to 15 ps on every clock edge, so a rating judged on the instantaneous peak fails on every edge.
+     - breaks lv_rating
+     - The overstress monitor reports the largest voltage held for 1 ns or longer against each rating, and the
+       instantaneous peak beside it. Stress from the electrode lasts 100 ns and more, so it counts in full.
+     - Monitor tests with a 10 ps spike and a 2 ns step (tests/test_monitor.py, exists); pulse_rc at ff_hot
+       (lv_max_v and lv_peak_v, exists).
+   * - 2
+     - Three different switch-drop budgets let the terminal fire at 0.26 to 0.30 V at ss_hot, above 0.25 V.
+       The ground switch was in no budget.
+     - breaks fire
+     - One table of switch resistances at ss_hot (SWD and cascode 45 Ohm, SWG 25 Ohm, SWH 220 Ohm), VT at DX
+       0.13 V +- 0.03 V, and the DAC knee (2% down) at DX 0.15 V.
+     - pulse_rc fire_v at every corner (exists); the DAC's block bench dac_block (knee_pct) and the low-side
+       block bench lowside_block (switch resistances) at ss_hot (exist, make targets).
+   * - 3
+     - The phase-charge budget summed to 6.5% at the slow corners against 5%, and left out the 400 ns that
+       phase 1 waits for SWH_R.
+     - breaks main, main_tt
+     - One stack: DAC absolute error 2%, sag 1.5%, timing 0.9%, handover 0.1%, 4.5% in all.
+     - pulse_rc q_err_pct at every corner, with each phase's charge (q1_nc, q2_nc) printed (exists).
+   * - 4
+     - The test mode started with DX at 0 V, so the comparator fired while E1 was still rising; its exit
+       closed SWG1 25 ns after SWH1 was told to open, against 400 ns for SWH1 to open.
+     - blocks testmode
+     - The sequencer presets for 32 counts with the DAC off, then counts; at the exit it waits 16 counts and
+       ON1 before closing SWG1 and T_G together.
+     - testmode at every corner, logic bench cases for the preset and the exit (not built: the test mode
+       comes with the dummy electrode).
+   * - 5
+     - A reset with CLK stopped closed the return's ground switch in tens of ns while its high-side switch
+       took 400 ns to open: about 9 mA from HVDD to ground.
+     - breaks a device, shoot-through
+     - stim_highside reports each switch's gate state (ON0, ON1). At rest the ground switches close only once
+       both report off, and the handover opens SWG_A only once ON_A reports on.
+     - ``make resets``: a reset with CLK stopped in phase 1, the interphase, and phase 2 before and after the
+       handover, with the monitor on each run (exists, not in CI).
+   * - 6
+     - On an electrode beyond compliance (1 kOhm + 10 nF at full scale) about -2.7 V is left after phase 2,
+       and the closing short holds E_R below -0.3 V once SWG exceeds 143 Ohm, or when one ground switch
+       leads the other.
+     - breaks a device off the locked electrode
+     - SWG 25 Ohm at ss_hot. The plan closed both ground switches from one signal. The logic now closes
+       SWG_A first (cases 9 and 10), which suits an electrode left with its return side higher; one left with
+       its return side lower, as beyond compliance, needs the other order and is still open.
+     - The electrode sweep make target with the monitor's junction figure (not built: it runs on the model).
+   * - 7
+     - A whole pulse with the logic as kit cells costs minutes of ngspice, and the first bench list with its
+       faults would take 175 to 390 CPU-minutes against 240.
+     - misses the 30-minute target
+     - Benches as short as their rows allow: pulse_r with 10 us phases, dnl as operating points, the fault on
+       a short bench; one pulse_rc run timed first.
+     - CI wall time printed by .ci/run (exists); the time of one pulse_rc run in the datasheet (exists).
+   * - 8
+     - The test-count window was centred 5 counts low; about 42 counts are due at tt, 39 at ff_hot and 46 at
+       the slow corners.
+     - degrades a margin
+     - Window 36 to 49, to be replaced by the one the model computes over corners.
+     - testmode at every corner and the datasheet's window from the model (not built).
+   * - 9
+     - A reset about 2 us after the handover stops the DAC while SWH_A is still on. The electrode still holds
+       about 1.3 V, so E_R heads for HVDD + 1.2 V and SWH_R's drain junction clamps it near 0.7 V. A
+       completed pulse leaves the capacitor nearly empty and hides this.
+     - breaks junction
+     - After a handover every entry into rest closes SWG_A at once, opens SWH_A, and keeps SWD_R and the DAC
+       on until ON_A reports SWH_A off. E_A then sits at ground and E_R cannot rise above HVDD. SWH_A and SWG_A
+       overlap while SWH_A opens, as in the handover itself.
+     - ``make resets`` at 185.3 us, 2 us after the handover (exists, not in CI).
+   * - 10
+     - A reset in the interphase opened SWG_A and closed both ground switches together with up to 20 ns of
+       skew. If SWG_R leads, the charged capacitor pulls the floating E_A towards -3.4 V.
+     - breaks junction
+     - A ground switch that is on stays on. Before a handover the electrode's return side is the higher, so
+       SWG_A closes first (once ON_R reports off) and SWG_R closes only once stim_lowside reports SWG_A on
+       (GON0, GON1). Polarity and code hold through a reset while any switch reports on.
+     - ``make resets`` at 60.3, 115.3 and 140.3 us (exists, not in CI).

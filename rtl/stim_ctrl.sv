@@ -1,0 +1,131 @@
+// Switch, DAC and comparator control of one biphasic stimulator channel.
+
+module stim_ctrl (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic [1:0] STATE,
+    input  logic       POL,
+    input  logic [3:0] CODE,
+    input  logic       CMP,    // dropout comparator, asynchronous
+    input  logic       ON0,    // SWH0 gate state
+    input  logic       ON1,    // SWH1 gate state
+    input  logic       GON0,   // SWG0 gate state
+    input  logic       GON1,   // SWG1 gate state
+    output logic       H0,
+    output logic       H1,
+    output logic       G0,
+    output logic       G1,
+    output logic       D0,
+    output logic       D1,
+    output logic [3:0] B,
+    output logic       EN
+);
+
+    localparam logic [1:0] REST       = 2'b00;
+    localparam logic [1:0] PHASE1     = 2'b01;
+    localparam logic [1:0] INTERPHASE = 2'b10;
+    localparam logic [1:0] PHASE2     = 2'b11;
+
+    // STATE SAMPLING
+    logic [1:0] seen;
+    logic [1:0] phase;
+    logic       aborted;
+    logic       legal;
+    logic [1:0] next_phase;
+    logic       pol;
+    logic [3:0] code;
+
+    assign legal      = (STATE == seen) || (STATE == seen + 2'd1);
+    assign next_phase = (legal && !aborted) ? STATE : REST;
+
+    always_ff @(negedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            seen    <= REST;
+            phase   <= REST;
+            aborted <= 1'b0;
+        end else begin
+            seen    <= STATE;
+            aborted <= (aborted || !legal) && STATE != REST;
+            phase   <= next_phase;
+        end
+
+    // Polarity and code hold through a reset while any switch reports on, so that the exit sequence still
+    // knows which electrode is which. They clear only with every switch reported off, as at power-up.
+    logic released;
+
+    assign released = !RST_N && !ON0 && !ON1 && !GON0 && !GON1;
+
+    always_ff @(negedge CLK or posedge released)
+        if (released) begin
+            pol  <= 1'b0;
+            code <= 4'b0000;
+        end else if (phase == REST && next_phase == PHASE1) begin
+            pol  <= POL;
+            code <= CODE;
+        end
+
+    // WANTED SWITCHES
+    logic rest;
+    logic want_h_return, want_d_active, want_d_return, want_g_active, want_dac, want_bias;
+
+    assign rest          = phase == REST;
+    assign want_h_return = phase == PHASE1;
+    assign want_d_active = phase == PHASE1;
+    assign want_d_return = phase == INTERPHASE || phase == PHASE2;
+    assign want_g_active = phase == INTERPHASE || phase == PHASE2;
+    assign want_dac      = phase == PHASE1 || phase == PHASE2;
+    assign want_bias     = !rest;
+
+    // Opening follows the falling edge at once; closing waits for the next rising edge.
+    logic [5:0] closed;
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) closed <= '0;
+        else        closed <= {want_h_return, want_d_active, want_d_return, want_g_active, want_dac, want_bias};
+
+    // HANDOVER
+    logic armed, fired, fire_set, fire_clear;
+    logic on_active, on_return, grounded_active;
+
+    assign on_active       = pol ? ON1 : ON0;
+    assign on_return       = pol ? ON0 : ON1;
+    assign grounded_active = pol ? GON1 : GON0;
+
+    assign armed      = phase == PHASE2;
+    assign fire_set   = CMP && armed;
+    assign fire_clear = !armed && !on_active;
+
+    // Set and cleared asynchronously; the clock only holds the state.
+    always_ff @(posedge CLK or posedge fire_set or posedge fire_clear)
+        if (fire_clear)    fired <= 1'b0;
+        else if (fire_set) fired <= 1'b1;
+        else               fired <= fired && (armed || on_active);
+
+    // SWITCH DRIVES
+    logic h_active, h_return, d_active, d_return, g_active, g_return, dac_on, bias_on;
+
+    assign h_active = fired && armed;
+    assign h_return = want_h_return && closed[5];
+    assign d_active = want_d_active && closed[4];
+    assign d_return = (want_d_return && closed[3]) || fired;
+    assign dac_on   = (want_dac && closed[1]) || fired;
+    assign bias_on  = (want_bias && closed[0]) || fired;
+
+    // At rest the active side grounds first, once the return's high side is off, because
+    // the electrode is left charged with the return terminal higher. After a handover the
+    // active ground overlaps the active high side as it opens, so that the DAC can keep
+    // drawing until ON reports the high side off. The return side grounds last.
+    assign g_active = rest ? !on_return
+                           : want_g_active && closed[2] && !(fired && on_active);
+    assign g_return = rest && !on_active && !on_return && !fired && grounded_active;
+
+    assign H0 = pol ? h_return : h_active;
+    assign H1 = pol ? h_active : h_return;
+    assign G0 = pol ? g_return : g_active;
+    assign G1 = pol ? g_active : g_return;
+    assign D0 = pol ? d_return : d_active;
+    assign D1 = pol ? d_active : d_return;
+    assign B  = dac_on ? code : 4'b0000;
+    assign EN = bias_on;
+
+endmodule
