@@ -46,7 +46,7 @@ RLOAD load e0 1k
 * DAC path
 XDAC dx iref b0 b1 b2 b3 en ibc lvdd 0 stim_dac
 XCAS dt dx lvdd 0 stim_cascode
-XLOW e0 e1 dt g0 g1 d0 d1 gon0 gon1 vhl lvdd 0 stim_lowside
+XLOW e0 e1 dt dx g0 g1 d0 d1 gon0 gon1 vhl lvdd 0 stim_lowside
 XHIGH e0 e1 h0 h1 on0 on1 hvdd vhl lvdd 0 stim_highside
 XCOMP dx ibc en cmp lvdd 0 stim_comp
 

@@ -13,7 +13,7 @@ XCTRL CLK RST_N STATE0 STATE1 POL CODE0 CODE1 CODE2 CODE3 CMP ON0 ON1 GON0 GON1 
 * analog blocks
 XDAC DX IREF B0 B1 B2 B3 EN IBC LVDD GND stim_dac
 XCAS DT DX LVDD GND stim_cascode
-XLOW E0 E1 DT G0 G1 D0 D1 GON0 GON1 VHL LVDD GND stim_lowside
+XLOW E0 E1 DT DX G0 G1 D0 D1 GON0 GON1 VHL LVDD GND stim_lowside
 XHIGH E0 E1 H0 H1 ON0 ON1 HVDD VHL LVDD GND stim_highside
 XCOMP DX IBC EN CMP LVDD GND stim_comp
 

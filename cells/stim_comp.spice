@@ -17,6 +17,9 @@ XREF ref IBC ref_source LVDD sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=2 ad=3.48 as=
 XRREF_SOURCE1 LVDD ref_middle GND sky130_fd_pr__res_high_po w=0.69 l=41.3
 XRREF_SOURCE2 ref_middle ref_source GND sky130_fd_pr__res_high_po w=0.69 l=41.3
 XRREF ref hyst GND sky130_fd_pr__res_high_po w=0.69 l=106.6
+* 1 pF on the reference: IBC falls from LVDD to 0.6 V within nanoseconds at enable, and through XREF's gate
+* capacitance pulled the 51 kOhm node 0.56 V below ground for 9 ns (pulse_rc at tt). The reference then settles in 50 ns.
+XCREF ref GND sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 
 * hysteresis, 2 kOhm shorted while CMP is low
 XRHYST hyst GND GND sky130_fd_pr__res_high_po w=0.69 l=3.1

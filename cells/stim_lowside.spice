@@ -1,4 +1,4 @@
-.subckt stim_lowside E0 E1 DT G0 G1 D0 D1 GON0 GON1 VHL LVDD GND
+.subckt stim_lowside E0 E1 DT DX G0 G1 D0 D1 GON0 GON1 VHL LVDD GND
 
 * ground switches
 * W 120 um: 19 Ohm at ss_hot with Vgs 4 V, under the 25 Ohm budget
@@ -9,15 +9,17 @@ XSWG1 E1 GATEG1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 a
 * W 120 um: 22 Ohm at ss_hot with DT at 0.5 V, so SWD and the cascode stay under 45 Ohm
 * Each sits in its own isolated p-well (BODY0, BODY1). With the electrode far above DT the switch saturates with up
 * to 7 V across it, and the kit model then drives drain-to-body impact-ionisation current of 10 to 40% of the
-* drain current. Tying the well to DT while the switch is on returns that current to the DAC, which alone sets
-* the electrode current. The well goes to ground while the switch is off, because E can then sit below DT.
+* drain current. Tying the well to DX while the switch is on returns that current to the DAC, which alone sets
+* the electrode current. DX rather than DT, because a tie to DT sees only the switch's own Vgs of about 0.7 V
+* and drops enough to forward-bias the source junction. The well goes to ground while the switch is off,
+* because E can then sit below DT.
 XSWD0 E0 GATED0 DT BODY0 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 XSWD1 E1 GATED1 DT BODY1 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 
 * well switches
-* W 40 um: carries up to 0.5 mA of well current with under 0.1 V of drop, at Vgs 1.2 V
-XWELLON0 DT GATED0 BODY0 BODY0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-XWELLON1 DT GATED1 BODY1 BODY1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* W 10 um: carries up to 0.5 mA of well current with under 0.1 V of drop at Vgs 3.5 V
+XWELLON0 DX GATED0 BODY0 BODY0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XWELLON1 DX GATED1 BODY1 BODY1 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XWELLOFF0 BODY0 GATEOFFD0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XWELLOFF1 BODY1 GATEOFFD1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

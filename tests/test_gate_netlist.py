@@ -36,3 +36,14 @@ def test_unknown_cell_fails(tmp_path):
 def test_garbled_json_fails(tmp_path):
     done, lines = run("gate_garbled.json", tmp_path)
     assert done.returncode != 0 and not lines
+
+
+def test_unused_output_gets_its_own_net(tmp_path):
+    done, lines = run("gate_open_output.json", tmp_path)
+    assert done.returncode == 0
+    assert any(line.startswith("xinverter n6 GND GND LVDD LVDD unused_") for line in lines)
+
+
+def test_open_input_fails(tmp_path):
+    done, lines = run("gate_open_input.json", tmp_path)
+    assert done.returncode != 0 and "pin A" in done.stderr and not lines

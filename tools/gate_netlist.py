@@ -69,6 +69,8 @@ def write(netlist, spice_text, top):
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of cell {name} has {len(bits)} bits")
                 pins.append(net(bits[0]))
+            elif cell.get("port_directions", {}).get(pin) == "output":
+                pins.append(f"unused_{len(instances)}_{pin.lower()}")
             else:
                 raise NetlistError(f"pin {pin} of cell {name} ({kind}) is not connected")
         instance = "x" + re.sub(r"\W", "_", name.lstrip("\\$")).lower()

@@ -1,0 +1,66 @@
+# Stimulator channel datasheet
+
+The channel drives one electrode pair (E0, E1) with biphasic constant-current pulses of 0 to 1.125 mA in 75 uA steps, from LVDD 1.62 to 1.98 V and HVDD 9.0 to 10.0 V over 0 to 70 C. It is an electrode-invariant modified H-bridge: the balancing phase first discharges the electrode through the active side's ground switch and the current DAC, and a continuous-time comparator hands the return from ground to HVDD once the DAC-side terminal falls to about 0.15 V. The scheme follows "High-Voltage Compliant, Electrode-Invariant Neural Stimulation Electronics Compatible with Low-Voltage, Bulk-CMOS Integration" (Sections 2.3 and 3.1), with a fixed HVDD.
+
+All figures below are from the schematic (first-cut transistors with estimated wire loads), simulated in ngspice by `signoff sim` or `signoff run` as named. No layout is drawn yet.
+
+## Blocks
+
+| Block | File | Devices | Job |
+|---|---|---|---|
+| stim_dac | cells/stim_dac.spice | nfet_01v8, pfet_01v8 | 4-bit binary-weighted cascoded sink, 15 unit instances of 75 uA, reference mirror from IREF, 5 uA comparator bias on IBC, power-down |
+| stim_cascode | cells/stim_cascode.spice | nfet_g5v0d10v5 | holds DX at LVDD - Vt whatever DT does |
+| stim_lowside | cells/stim_lowside.spice | nfet_g5v0d10v5, pfet_g5v0d10v5 | SWG0/1 to ground, SWD0/1 to DT in switched isolated wells, LVDD-to-VHL drivers, ground-switch gate sense GON0/1 |
+| stim_highside | cells/stim_highside.spice | pfet_g5v0d10v5, nfet_g5v0d10v5 | SWH0/1 to HVDD, HVDD/VHL latches, gate sense ON0/1 |
+| stim_comp | cells/stim_comp.spice | pfet_01v8, nfet_01v8, res_high_po | dropout comparator, VT = 2.5 uA x 51 kOhm at DX |
+| stim_ctrl | rtl/stim_ctrl.sv | sky130_fd_sc_hd (Yosys) | state decoding, break-before-make, handover latch, exit sequence |
+| stim_channel | cells/stim_channel.spice | | the top: blocks, gate netlist, wire estimates |
+
+The block notes (stim_dac.md, stim_comp.md, stim_highside.md) give each block's ports, sizes and block-bench figures.
+
+## Pins
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| E0, E1 | io | 0 to HVDD + 0.25 V | electrode terminals |
+| HVDD | supply | 9.0 to 10.0 V | stimulus supply |
+| VHL | supply | HVDD - 5 V | low rail of the high-side drivers and gate rail of the low-side switches; it must ramp with HVDD |
+| LVDD, GND | supply | 1.62 to 1.98 V | core supply, ground and substrate |
+| IREF | in | 15 uA into the pin | reference current |
+| CLK | in | LVDD, 1 MHz | pulse clock, stopped at rest |
+| RST_N | in | LVDD | asynchronous reset to rest |
+| STATE[1:0] | in | LVDD | 00 rest, 01 phase 1, 10 interphase, 11 phase 2, changed just after a rising edge of CLK |
+| POL | in | LVDD | 0: E0 is the active electrode (DAC side in phase 1), 1: E1 |
+| CODE[3:0] | in | LVDD | amplitude, 75 uA a step, taken when STATE leaves rest |
+
+## Operation
+
+The logic samples STATE on the falling edge of CLK. A switch that opens does so at once, and a switch that closes waits for the next rising edge. A is the active electrode and R the return.
+
+| State | SWH_A | SWH_R | SWG_A | SWG_R | SWD_A | SWD_R | DAC | Bias, comparator |
+|---|---|---|---|---|---|---|---|---|
+| rest | off | off | on | on | off | off | off | off |
+| phase 1 | off | on | off | off | on | off | CODE | on |
+| interphase | off | off | on | off | off | on | off | on |
+| phase 2, before the handover | off | off | on | off | off | on | CODE | on |
+| phase 2, after the handover | on | off | off | off | off | on | CODE | on |
+
+- The handover is asynchronous and makes before it breaks. CMP sets the handover latch, which closes SWH_A at once and opens SWG_A once ON_A reports SWH_A on.
+- Rest is entered at the end of phase 2, on RST_N, and on any STATE sequence other than rest, phase 1, interphase, phase 2, rest. Every switch that is not a ground switch opens at once, except after a handover.
+- Before a handover the return side of the electrode is the higher, so SWG_A closes first, once ON_R reports SWH_R off, and SWG_R closes once GON_A reports SWG_A on.
+- After a handover SWG_A closes at once and overlaps SWH_A while it opens, and the DAC and SWD_R stay on until ON_A reports SWH_A off. Stopping the DAC first would leave E_R at HVDD plus the electrode's residual voltage.
+- Polarity and code hold through a reset while any switch reports on.
+- Each SWD sits in an isolated p-well that is tied to DT while the switch is on and to ground while it is off. The switch carries up to 7 V in saturation, and its impact-ionisation current then returns through DT to the DAC instead of the substrate.
+
+## Overstress monitor
+
+tools/monitor.py reads the netlist that ngspice ran and the raw file of a pulse_rc run, and checks every MOSFET of the channel, the kit cells of the logic included. For each rating it prints the largest voltage held for 1 ns or longer and the instantaneous peak:
+
+| Figure | Rating | Applies to |
+|---|---|---|
+| lv_max_v, lv_peak_v | 1.98 V | any two terminals of a 1.8 V device |
+| hv_vgs_max_v, hv_vgs_peak_v | 5.5 V | gate to source of a 5 V device |
+| hv_vds_max_v, hv_vds_peak_v | 10.5 V | drain to source of a 5 V device |
+| fwd_max_v, fwd_peak_v | 0.3 V | drain and source to body of every MOSFET, and every n-well to the substrate |
+
+Kit cells overshoot their rails for 5 to 15 ps on clock edges at ff_hot, so only a voltage held for 1 ns or longer counts against a rating. Every stress that the electrode drives lasts hundreds of nanoseconds or more and counts in full.
