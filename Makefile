@@ -22,7 +22,7 @@ $(BUILD)/logic/stim_ctrl.json: rtl/stim_ctrl.sv
 	  opt_clean; check -assert; tee -o $(BUILD)/logic/stat.txt stat; write_json $@"
 
 $(BUILD)/logic/stim_ctrl.spice: $(BUILD)/logic/stim_ctrl.json tools/gate_netlist.py
-	$(PYTHON) tools/gate_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --top stim_ctrl
+	$(PYTHON) tools/gate_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --top stim_ctrl --liberty $(LIBERTY)
 
 # CHECKS
 tools-test:

@@ -64,7 +64,8 @@ let overhead_start = t1c + 20e-6
 let overhead_end = t2c - 5e-6
 
 * phase charge
-meas tran q1 integ par('-i(vsense)') from=$&t1c to=$&q1_end
+let sense_negative = -i(vsense)
+meas tran q1 integ sense_negative from=$&t1c to=$&q1_end
 meas tran q2 integ i(vsense) from=$&t3c to=$&q2_end
 let q1_nc = q1*1e9
 let q2_nc = q2*1e9
@@ -81,8 +82,9 @@ let net_q_pct = abs(q_net)/qphasec*100
 meas tran fire_v find v(e1) when v(xchan.cmp)=$&cmp_half rise=1 from=$&fire_start
 
 * active overhead in phase 1
-meas tran supply avg par('i(viref)-i(vlvdd)-i(vhvdd)-i(vvhl)') from=$&overhead_start to=$&overhead_end
-meas tran stimulus avg par('-i(vsense)') from=$&overhead_start to=$&overhead_end
+let supply_current = i(viref) - i(vlvdd) - i(vhvdd) - i(vvhl)
+meas tran supply avg supply_current from=$&overhead_start to=$&overhead_end
+meas tran stimulus avg sense_negative from=$&overhead_start to=$&overhead_end
 let overhead_ua = (supply - stimulus)*1e6
 
 print q1_nc q2_nc q_err_pct net_q_pct overhead_ua

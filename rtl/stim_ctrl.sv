@@ -99,7 +99,7 @@ module stim_ctrl (
     // already high when PHASE2 arms it gives the edge through fire_set.
     always_ff @(posedge fire_set or posedge fire_clear)
         if (fire_clear) fired <= 1'b0;
-        else            fired <= armed;
+        else            fired <= 1'b1;
 
     // SWITCH DRIVES
     logic h_active, h_return, d_active, d_return, g_active, g_return, dac_on, bias_on;

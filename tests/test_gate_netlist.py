@@ -7,10 +7,10 @@ ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
 
 
-def run(json_name, tmp_path):
+def run(json_name, tmp_path, *extra):
     output = tmp_path / "out.spice"
     done = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "gate_netlist.py"), os.path.join(CASES, json_name),
-                           os.path.join(CASES, "gate_kit.spice"), str(output), "--top", "top"], capture_output=True, text=True)
+                           os.path.join(CASES, "gate_kit.spice"), str(output), "--top", "top", *extra], capture_output=True, text=True)
     return done, output.read_text().splitlines() if output.exists() else []
 
 
@@ -47,3 +47,14 @@ def test_unused_output_gets_its_own_net(tmp_path):
 def test_open_input_fails(tmp_path):
     done, lines = run("gate_open_input.json", tmp_path)
     assert done.returncode != 0 and "pin A" in done.stderr and not lines
+
+
+def test_liberty_names_the_unused_output(tmp_path):
+    done, lines = run("gate_open_output_no_direction.json", tmp_path, "--liberty", os.path.join(CASES, "gate_kit.lib"))
+    assert done.returncode == 0
+    assert any(line.startswith("xinverter n6 GND GND LVDD LVDD unused_") for line in lines)
+
+
+def test_unknown_direction_without_liberty_fails(tmp_path):
+    done, lines = run("gate_open_output_no_direction.json", tmp_path)
+    assert done.returncode != 0 and "pin Y" in done.stderr and not lines

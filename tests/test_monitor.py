@@ -99,3 +99,12 @@ def test_run_without_high_voltage_device_fails():
 def test_unsaved_node_fails():
     done = run(os.path.join(CASES, "monitor_missing_node.sp"), os.path.join(CASES, "monitor_stress.raw.txt"))
     assert done.returncode != 0 and "nowhere" in done.stderr
+
+
+def test_kit_cells_reported_apart():
+    done = run(os.path.join(CASES, "monitor_kit_cell.sp"), os.path.join(CASES, "monitor_stress.raw.txt"))
+    assert done.returncode == 0
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines() if " = " in line}
+    assert values["lv_max_v"] == pytest.approx(2.5, abs=1e-3)
+    assert values["lv_analog_max_v"] == pytest.approx(0.45, abs=1e-3)
+    assert values["fwd_analog_max_v"] == pytest.approx(0.45, abs=1e-3)

@@ -21,6 +21,15 @@ def kit_ports(spice_text):
     return ports
 
 
+def liberty_outputs(text):
+    """Output pins of every cell of a Liberty file."""
+    outputs = {}
+    for cell in re.finditer(r"(?s)\bcell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)(?=\bcell\s*\(|\Z)", text):
+        pins = re.findall(r"(?s)\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{[^{}]*?direction\s*:\s*\"?output", cell[2])
+        outputs[cell[1].lower()] = set(pins)
+    return outputs
+
+
 def bit_names(module):
     """SPICE name of every net bit: port bits by port name, the rest by an index."""
     names = {}
@@ -41,7 +50,7 @@ def port_list(module):
     return words
 
 
-def write(netlist, spice_text, top):
+def write(netlist, spice_text, top, outputs=None):
     modules = netlist.get("modules", {})
     if top not in modules:
         raise NetlistError(f"the JSON netlist has no module {top}")
@@ -69,7 +78,7 @@ def write(netlist, spice_text, top):
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of cell {name} has {len(bits)} bits")
                 pins.append(net(bits[0]))
-            elif cell.get("port_directions", {}).get(pin) == "output":
+            elif cell.get("port_directions", {}).get(pin) == "output" or pin in (outputs or {}).get(kind.lower(), ()):
                 pins.append(f"unused_{len(instances)}_{pin.lower()}")
             else:
                 raise NetlistError(f"pin {pin} of cell {name} ({kind}) is not connected")
@@ -88,13 +97,18 @@ def main(argv=None):
     parser.add_argument("kit_spice")
     parser.add_argument("output")
     parser.add_argument("--top", required=True)
+    parser.add_argument("--liberty", help="Liberty file that gives the output pins, so an unused output can stay open")
     args = parser.parse_args(argv)
     try:
         with open(args.json) as file:
             netlist = json.load(file)
         with open(args.kit_spice) as file:
             spice_text = file.read()
-        text = write(netlist, spice_text, args.top)
+        outputs = None
+        if args.liberty:
+            with open(args.liberty) as file:
+                outputs = liberty_outputs(file.read())
+        text = write(netlist, spice_text, args.top, outputs)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"gate_netlist: {error}", file=sys.stderr)
         return 1

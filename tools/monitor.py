@@ -16,6 +16,7 @@ HOLD = 1e-9
 LOW_VOLTAGE = re.compile(r"sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$")
 HIGH_VOLTAGE = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")
 OTHER_DEVICE = re.compile(r"sky130_fd_pr__")
+KIT_CELL = re.compile(r"sky130_fd_sc_\w+")
 GROUND = {"0", "gnd"}
 RATINGS = ("lv", "hv_vgs", "hv_vds", "fwd")
 
@@ -79,10 +80,10 @@ def read_netlist(path, seen=None):
 
 
 def devices(subcircuits, top):
-    """Every MOSFET as (path, model, {terminal: node}), with nodes named as ngspice saves them."""
+    """Every MOSFET as (path, model, {terminal: node}, inside a kit cell), with nodes named as ngspice saves them."""
     found = []
 
-    def walk(instances, prefix, mapping):
+    def walk(instances, prefix, mapping, in_kit_cell=False):
         for words in instances:
             name = words[0].lower()
             nodes = [word.lower() for word in words[1:] if "=" not in word]
@@ -93,12 +94,12 @@ def devices(subcircuits, top):
             if LOW_VOLTAGE.match(model) or HIGH_VOLTAGE.match(model):
                 if len(nodes) != 4:
                     raise MonitorError(f"{prefix}{name} ({model}) has {len(nodes)} terminals, not 4")
-                found.append((prefix + name, model, dict(zip("dgsb", nodes))))
+                found.append((prefix + name, model, dict(zip("dgsb", nodes)), in_kit_cell))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(nodes):
                     raise MonitorError(f"{prefix}{name} gives {len(nodes)} nodes to {model}, which has {len(ports)} ports")
-                walk(body, f"{prefix}{name}.", dict(zip(ports, nodes)))
+                walk(body, f"{prefix}{name}.", dict(zip(ports, nodes)), in_kit_cell or bool(KIT_CELL.fullmatch(model)))
             elif OTHER_DEVICE.match(model):
                 if re.search(r"fet|diode|bjt|npn|pnp", model):
                     raise MonitorError(f"{prefix}{name} is a {model}, which has no rating here")
@@ -189,7 +190,7 @@ def signals(model, nodes):
     return found
 
 
-def stress(names, data, parts):
+def stress(names, data, parts, skip_kit_cells=False):
     """For each rating: (held value, peak value, where the held value is seen)."""
     if not names or names[0] != "time":
         raise MonitorError("the first variable of the run is not time")
@@ -210,7 +211,9 @@ def stress(names, data, parts):
 
     # Peaks first, then the held value only where a peak could still beat the best so far.
     candidates = {rating: [] for rating in RATINGS}
-    for path, model, nodes in parts:
+    for path, model, nodes, in_kit_cell in parts:
+        if skip_kit_cells and in_kit_cell:
+            continue
         for rating, label, sign, first, second in signals(model, nodes):
             peak = float((sign * (voltage(first) - voltage(second))).max())
             candidates[rating].append((peak, f"{path} {label}", sign, first, second))
@@ -232,14 +235,14 @@ def stress(names, data, parts):
     return result
 
 
-def report(result, out=sys.stdout):
+def report(result, out=sys.stdout, suffix=""):
     for rating in RATINGS:
         value, peak, where = result[rating]
         if not math.isfinite(value):
             raise MonitorError(f"no device has a {rating} rating in this run")
-        print(f"{rating}_max_v = {value:.4f}", file=out)
-        print(f"{rating}_peak_v = {peak:.4f}", file=out)
-        print(f"monitor: {rating} held at {value:.4f} V by {where}", file=out)
+        print(f"{rating}{suffix}_max_v = {value:.4f}", file=out)
+        print(f"{rating}{suffix}_peak_v = {peak:.4f}", file=out)
+        print(f"monitor: {rating}{suffix} held at {value:.4f} V by {where}", file=out)
 
 
 def main(argv=None):
@@ -252,6 +255,9 @@ def main(argv=None):
         parts = devices(subcircuits, top)
         names, data = rawfile.read(args.raw)
         report(stress(names, data, parts))
+        # the same without the logic's kit cells, whose own internal nodes are not the IP's design
+        if any(part[3] for part in parts):
+            report(stress(names, data, parts, skip_kit_cells=True), suffix="_analog")
     except (MonitorError, rawfile.RawError) as error:
         print(f"monitor: error: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ All figures below are from the schematic (first-cut transistors with estimated w
 |---|---|---|---|
 | stim_dac | cells/stim_dac.spice | nfet_01v8, pfet_01v8 | 4-bit binary-weighted cascoded sink, 15 unit instances of 75 uA, reference mirror from IREF, 5 uA comparator bias on IBC, power-down |
 | stim_cascode | cells/stim_cascode.spice | nfet_g5v0d10v5 | holds DX at LVDD - Vt whatever DT does |
-| stim_lowside | cells/stim_lowside.spice | nfet_g5v0d10v5, pfet_g5v0d10v5 | SWG0/1 to ground, SWD0/1 to DT in switched isolated wells, LVDD-to-VHL drivers, ground-switch gate sense GON0/1 |
+| stim_lowside | cells/stim_lowside.spice | nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_01v8, pfet_01v8 | SWG0/1 to ground, SWD0/1 to DT in switched isolated wells, LVDD-to-VHL drivers, ground-switch gate sense GON0/1 |
 | stim_highside | cells/stim_highside.spice | pfet_g5v0d10v5, nfet_g5v0d10v5 | SWH0/1 to HVDD, HVDD/VHL latches, gate sense ON0/1 |
 | stim_comp | cells/stim_comp.spice | pfet_01v8, nfet_01v8, res_high_po | dropout comparator, VT = 2.5 uA x 51 kOhm at DX |
 | stim_ctrl | rtl/stim_ctrl.sv | sky130_fd_sc_hd (Yosys) | state decoding, break-before-make, handover latch, exit sequence |
@@ -50,7 +50,7 @@ The logic samples STATE on the falling edge of CLK. A switch that opens does so 
 - Before a handover the return side of the electrode is the higher, so SWG_A closes first, once ON_R reports SWH_R off, and SWG_R closes once GON_A reports SWG_A on.
 - After a handover SWG_A closes at once and overlaps SWH_A while it opens, and the DAC and SWD_R stay on until ON_A reports SWH_A off. Stopping the DAC first would leave E_R at HVDD plus the electrode's residual voltage.
 - Polarity and code hold through a reset while any switch reports on.
-- Each SWD sits in an isolated p-well that is tied to DT while the switch is on and to ground while it is off. The switch carries up to 7 V in saturation, and its impact-ionisation current then returns through DT to the DAC instead of the substrate.
+- Each SWD sits in an isolated p-well that is tied to DX while the switch is on and to ground while it is off. The switch carries up to 7 V in saturation, and its impact-ionisation current then returns to the DAC instead of the substrate, so the DAC alone sets the electrode current.
 
 ## Overstress monitor
 
