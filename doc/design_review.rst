@@ -53,7 +53,8 @@ The last column names the test or run that covers each finding, and whether it e
      - stim_highside reports each switch's gate state (ON0, ON1). At rest the ground switches close only once
        both report off, and the handover opens SWG_A only once ON_A reports on.
      - ``make resets``: a reset with CLK stopped in phase 1, the interphase, and phase 2 before and after the
-       handover, with the monitor on each run (exists, not in CI).
+       handover, with the monitor on each run (exists, not in CI). At tt the channel's own devices stay within
+       every rating (fwd_max_v 0.218 V); the logic's kit cells reach 0.421 V (datasheet, Resets).
    * - 6
      - On an electrode beyond compliance (1 kOhm + 10 nF at full scale) about -2.7 V is left after phase 2,
        and the closing short holds E_R below -0.3 V once SWG exceeds 143 Ohm, or when one ground switch
@@ -84,7 +85,8 @@ The last column names the test or run that covers each finding, and whether it e
      - After a handover every entry into rest closes SWG_A at once, opens SWH_A, and keeps SWD_R and the DAC
        on until ON_A reports SWH_A off. E_A then sits at ground and E_R cannot rise above HVDD. SWH_A and SWG_A
        overlap while SWH_A opens, as in the handover itself.
-     - ``make resets`` at 185.3 us, 2 us after the handover (exists, not in CI).
+     - ``make resets`` at 185.3 us, 2 us after the handover (exists, not in CI). At tt: hv_vds_max_v 9.54 V and
+       fwd_max_v 0.218 V on the channel's own devices.
    * - 10
      - A reset in the interphase opened SWG_A and closed both ground switches together with up to 20 ns of
        skew. If SWG_R leads, the charged capacitor pulls the floating E_A towards -3.4 V.
@@ -92,4 +94,5 @@ The last column names the test or run that covers each finding, and whether it e
      - A ground switch that is on stays on. Before a handover the electrode's return side is the higher, so
        SWG_A closes first (once ON_R reports off) and SWG_R closes only once stim_lowside reports SWG_A on
        (GON0, GON1). Polarity and code hold through a reset while any switch reports on.
-     - ``make resets`` at 60.3, 115.3 and 140.3 us (exists, not in CI).
+     - ``make resets`` at 60.3, 115.3 and 140.3 us (exists, not in CI). At tt fwd_max_v is 0.218 V on the
+       channel's own devices in each.

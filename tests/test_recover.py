@@ -53,9 +53,10 @@ def test_sign_of_current_does_not_matter():
     assert recover.recover(time, current, fire, 0, 4e-6, 1.125e-3, 0.9)[1] == pytest.approx(recover.recover(time, -current, fire, 0, 4e-6, 1.125e-3, 0.9)[1])
 
 
-def test_no_firing_fails():
+def test_no_firing_fails_the_figure():
     done = run("recover_dip.raw.txt", *ARGS[:-4], "--stop", "5e-6", "--setpoint", "1.125e-3", "--threshold", "0.9")
-    assert done.returncode != 0 and "never fired" in done.stderr
+    assert "recover_us = failed" in done.stdout and "never fired" in done.stderr
+    assert "recover_us = 0" not in done.stdout
 
 
 def test_missing_raw_fails():

@@ -15,6 +15,10 @@ class RecoverError(Exception):
     pass
 
 
+class NeverFired(RecoverError):
+    pass
+
+
 def column(names, name):
     for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
         if key in names:
@@ -27,7 +31,7 @@ def recover(time, current, fire, start, stop, setpoint, threshold):
     window = (time >= start) & (time <= stop)
     above = window & (fire > threshold)
     if not np.any(above):
-        raise RecoverError("the comparator never fired in the window")
+        raise NeverFired("the comparator never fired in the window")
     fired = time[np.argmax(above)]
     low = window & (time >= fired) & (np.abs(np.abs(current) - abs(setpoint)) > 0.1 * abs(setpoint))
     if not np.any(low):
@@ -51,6 +55,11 @@ def main(argv=None):
             raise RecoverError("the first variable of the run is not time")
         fired, seconds = recover(data[:, 0], data[:, column(names, args.current)], data[:, column(names, args.fire)],
                                  args.start, args.stop, args.setpoint, args.threshold)
+    except NeverFired as error:
+        # The circuit did not do what is measured: the figure fails, and the run's other figures still stand.
+        print(f"recover: {error}", file=sys.stderr)
+        print("recover_us = failed")
+        return 0
     except (RecoverError, rawfile.RawError) as error:
         print(f"recover: error: {error}", file=sys.stderr)
         return 1

@@ -19,11 +19,28 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
 
 ## Results
 
-Every figure is from the schematic: first-cut transistors with estimated wire loads and the logic as kit cells, in ngspice through `signoff sim` (signoff 1.6c). No layout is drawn yet, and the model does not exist yet. Limits are the specification's.
+Every figure is from the schematic: first-cut transistors with estimated wire loads and the logic as kit cells, simulated in ngspice by `signoff run signoff/stim.toml` (signoff 1.6c) in a fresh clone through .ci/run. No layout is drawn yet, and the model does not exist yet. Limits are the specification's, and a blank cell is a corner that the row does not name. Rows marked missed stand in signoff/pending with their reasons.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
-RESULTS_TABLE
+| main_tt | pulse_rc q_err_pct (%) | 5 | 1.14 |  |  |  | pulse_rc |
+| main | pulse_rc q_err_pct (%) | 5 | 1.14 | 1.66 | 1.45 | 0.70 | pulse_rc |
+| full_scale | pulse_r fs_err_pct (%), HVDD 9.0 V | 5 | 0.25 | 0.75 | 0.55 | 0.16 | pulse_r |
+| dnl | dnl_lsb (LSB), 30 mismatch samples | 0.5 | 0.045 |  |  |  | dnl |
+| inl | inl_lsb (LSB), 30 mismatch samples | 0.5 | 0.026 |  |  |  | dnl |
+| lv_rating | lv_max_v (V), with kit cells | 1.98 | 3.04 | 2.04 | 2.10 | 4.54 | pulse_rc + monitor (missed) |
+|  | lv_analog_max_v (V), channel devices |  | 2.00 | 1.81 | 1.78 | 2.17 | pulse_rc + monitor |
+| hv_vgs | hv_vgs_max_v (V) | 5.5 | 5.07 | 5.08 | 5.14 | 5.08 | pulse_rc + monitor |
+| hv_vds | hv_vds_max_v (V) | 10.5 | 9.54 | 9.03 | 9.02 | 10.02 | pulse_rc + monitor |
+| junction | fwd_max_v (V), with kit cells | 0.3 | 0.46 | 0.43 | 0.50 | 0.39 | pulse_rc + monitor (missed) |
+|  | fwd_analog_max_v (V), channel devices |  | 0.22 | 0.21 | 0.20 | 0.37 | pulse_rc + monitor |
+| net_charge | net_q_pct (%) | 1 | 0.0005 | 0.0003 | 0.00003 | 0.0002 | pulse_rc |
+| fire | fire_v (V) | 0.1 to 0.25 | 0.153 | 0.167 | 0.181 | none | pulse_rc (missed at ff_hot) |
+| recover | recover_us (us) | 1 | 0.078 | 0.100 | 0.094 | none | pulse_rc + recover (missed at ff_hot) |
+| idle | i_na (nA) | 100 | 5.2 |  |  |  | idle |
+| overhead (stretch) | overhead_ua (uA) | 120 | 33.6 |  |  |  | pulse_rc |
+| idle_fast (stretch) | i_na (nA) | 1000 |  |  |  | 269 | idle |
+| testmode, model, logic_bench, logic_reset, flow_drc, slack_slow, slack_fast |  |  | not built |  |  |  |  |
 
 The datasheet (doc/datasheet.md) describes the channel, its pins, its state table and the overstress monitor. doc/design_review.rst holds the review findings and the run that covers each. doc/failures/ keeps a note for each design failure met on the way.
 

@@ -64,3 +64,24 @@ tools/monitor.py reads the netlist that ngspice ran and the raw file of a pulse_
 | fwd_max_v, fwd_peak_v | 0.3 V | drain and source to body of every MOSFET, and every n-well to the substrate |
 
 Kit cells overshoot their rails for 5 to 15 ps on clock edges at ff_hot, so only a voltage held for 1 ns or longer counts against a rating. Every stress that the electrode drives lasts hundreds of nanoseconds or more and counts in full.
+
+## Resets with the clock stopped
+
+`make resets` runs the reset bench at tt four times: RST_N falls and CLK stops in phase 1 (60.3 us), in the interphase (115.3 us), in phase 2 before the handover (140.3 us) and 2 us after the handover (185.3 us), each on 1 kOhm + 33 nF at full scale, and the run goes on for 60 us. The monitor covers the whole run, the pulse before the reset included. The first table leaves out the logic's kit cells; the second row of each pair includes them.
+
+| Reset at | lv_max_v | hv_vgs_max_v | hv_vds_max_v | fwd_max_v |
+|---|---|---|---|---|
+| 60.3 us, channel devices | 1.964 | 5.025 | 9.510 | 0.218 |
+| 60.3 us, with kit cells | 2.187 | 5.025 | 9.510 | 0.387 |
+| 115.3 us, channel devices | 1.964 | 5.043 | 9.513 | 0.218 |
+| 115.3 us, with kit cells | 2.221 | 5.043 | 9.513 | 0.421 |
+| 140.3 us, channel devices | 1.964 | 5.043 | 9.513 | 0.218 |
+| 140.3 us, with kit cells | 2.221 | 5.043 | 9.513 | 0.421 |
+| 185.3 us, channel devices | 1.964 | 5.063 | 9.541 | 0.218 |
+| 185.3 us, with kit cells | 2.221 | 5.063 | 9.541 | 0.421 |
+
+These runs used the logic as committed before the handover register took a constant D input. That change matters only when the comparator is already high as phase 2 arms it, which no RC reset case reaches. The kit-cell figures come from the internal node between two series PMOS of a sky130_fd_sc_hd__nor2b_1 and of a flip-flop, which float at times and sit up to 0.49 V above LVDD for about a microsecond after a clock edge in the simulation.
+
+## Results and simulation cost
+
+The README's table holds every row's figure at each corner, from one `signoff run` in a fresh clone. The pulse_rc run at tt took 39 minutes of wall time in one ngspice thread (20:43 to 21:22 by its files), while eight runs shared eight cores. About 25,000 time points cover its 421 us, with Gear integration and trtol=1. The whole spec check took 2,401 s on eight cores.
