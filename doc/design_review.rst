@@ -23,21 +23,24 @@ The last column names the test or run that covers each finding, and whether it e
      - The overstress monitor reports the largest voltage held for 1 ns or longer against each rating, and the
        instantaneous peak beside it. Stress from the electrode lasts 100 ns and more, so it counts in full.
      - Monitor tests with a 10 ps spike and a 2 ns step (tests/test_monitor.py, exists); pulse_rc at ff_hot
-       (lv_max_v and lv_peak_v, exists).
+       (lv_max_v and lv_peak_v, exists). The row is still missed, but not by overshoot: internal nodes of the
+       logic's kit cells sit beyond the rails for microseconds (signoff/pending).
    * - 2
      - Three different switch-drop budgets let the terminal fire at 0.26 to 0.30 V at ss_hot, above 0.25 V.
        The ground switch was in no budget.
      - breaks fire
      - One table of switch resistances at ss_hot (SWD and cascode 45 Ohm, SWG 25 Ohm, SWH 220 Ohm), VT at DX
        0.13 V +- 0.03 V, and the DAC knee (2% down) at DX 0.15 V.
-     - pulse_rc fire_v at every corner (exists); the DAC's block bench dac_block (knee_pct) and the low-side
-       block bench lowside_block (switch resistances) at ss_hot (exist, make targets).
+     - pulse_rc fire_v at every corner (exists): 0.153 to 0.181 V at tt and the slow corners, no value at
+       ff_hot (signoff/pending). The block benches dac_block (knee_pct 1.65% at ss_hot) and lowside_block
+       (SWD 21.5 Ohm, SWG 18.7 Ohm at ss_hot) run by hand.
    * - 3
      - The phase-charge budget summed to 6.5% at the slow corners against 5%, and left out the 400 ns that
        phase 1 waits for SWH_R.
      - breaks main, main_tt
      - One stack: DAC absolute error 2%, sag 1.5%, timing 0.9%, handover 0.1%, 4.5% in all.
-     - pulse_rc q_err_pct at every corner, with each phase's charge (q1_nc, q2_nc) printed (exists).
+     - pulse_rc q_err_pct at every corner, with each phase's charge (q1_nc, q2_nc) printed (exists): 1.66% at
+       worst (ss_cold).
    * - 4
      - The test mode started with DX at 0 V, so the comparator fired while E1 was still rising; its exit
        closed SWG1 25 ns after SWH1 was told to open, against 400 ns for SWH1 to open.
