@@ -35,6 +35,10 @@ The block notes (stim_dac.md, stim_comp.md, stim_highside.md) give each block's 
 
 ## Operation
 
+![One full-scale pulse on 1 kOhm + 33 nF at tt](pulse_rc_tt.png)
+
+The plot is pulse_rc at tt from the schematic (tools/plot_pulse.py on the run's raw file). Phase 1 runs from 11 us, the interphase from 111 us and phase 2 from 121 us; the comparator hands E0 over to HVDD at 183 us, and the closing short follows from 221 us. The spikes on the current are the terminals' parasitic capacitance charging through the electrode's resistor at each switching event.
+
 The logic samples STATE on the falling edge of CLK. A switch that opens does so at once, and a switch that closes waits for the next rising edge. A is the active electrode and R the return.
 
 | State | SWH_A | SWH_R | SWG_A | SWG_R | SWD_A | SWD_R | DAC | Bias, comparator |
