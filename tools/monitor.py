@@ -170,7 +170,7 @@ def _range_min(values, low, high):
 
 
 def signals(model, nodes):
-    """(rating, label, [(sign, a, b)]) for each stress of the device: the value is sign * (v(a) - v(b))."""
+    """(rating, label, sign, a, b) for each stress of the device: the value is sign * (v(a) - v(b))."""
     d, g, s, b = (nodes[key] for key in "dgsb")
     found = []
     if LOW_VOLTAGE.match(model):

@@ -13,26 +13,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rawfile  # noqa: E402
 
 
-def trace(names, data, *keys):
-    for key in keys:
-        if key in names:
-            return data[:, names.index(key)]
-    raise SystemExit(f"plot_pulse: the run saved none of {', '.join(keys)}")
-
-
 def main(raw, png):
     names, data = rawfile.read(raw)
     time = data[:, 0] * 1e6
     figure, (terminals, current) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=100)
 
-    terminals.plot(time, trace(names, data, "v(e0)", "e0"), label="E0 (active)")
-    terminals.plot(time, trace(names, data, "v(e1)", "e1"), label="E1 (return)")
-    terminals.plot(time, trace(names, data, "v(xchan.cmp)", "xchan.cmp"), label="CMP", linewidth=0.8)
+    terminals.plot(time, data[:, rawfile.column(names, "e0")], label="E0 (active)")
+    terminals.plot(time, data[:, rawfile.column(names, "e1")], label="E1 (return)")
+    terminals.plot(time, data[:, rawfile.column(names, "xchan.cmp")], label="CMP", linewidth=0.8)
     terminals.set_ylabel("V")
     terminals.legend(loc="upper right", fontsize=8)
     terminals.grid(alpha=0.3)
 
-    current.plot(time, trace(names, data, "i(vsense)", "vsense#branch") * 1e3)
+    current.plot(time, data[:, rawfile.column(names, "vsense")] * 1e3)
     current.set_ylabel("electrode current, mA")
     current.set_xlabel("time, us")
     current.grid(alpha=0.3)

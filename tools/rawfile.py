@@ -63,6 +63,14 @@ def read(path):
     return names, data
 
 
+def column(names, name):
+    """Index of a saved vector, given as it stands or as a node voltage or a branch current."""
+    for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
+        if key in names:
+            return names.index(key)
+    raise RawError(f"the run saved no {name}")
+
+
 def _count(header, key, path):
     try:
         return int(header[key])

@@ -19,13 +19,6 @@ class NeverFired(RecoverError):
     pass
 
 
-def column(names, name):
-    for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
-        if key in names:
-            return names.index(key)
-    raise RecoverError(f"the run saved no {name}")
-
-
 def recover(time, current, fire, start, stop, setpoint, threshold):
     """Seconds from the first rise of fire through threshold after start, until |current| last lies outside 10% of setpoint before stop."""
     window = (time >= start) & (time <= stop)
@@ -53,7 +46,7 @@ def main(argv=None):
         names, data = rawfile.read(args.raw)
         if names[0] != "time":
             raise RecoverError("the first variable of the run is not time")
-        fired, seconds = recover(data[:, 0], data[:, column(names, args.current)], data[:, column(names, args.fire)],
+        fired, seconds = recover(data[:, 0], data[:, rawfile.column(names, args.current)], data[:, rawfile.column(names, args.fire)],
                                  args.start, args.stop, args.setpoint, args.threshold)
     except NeverFired as error:
         # The circuit did not do what is measured: the figure fails, and the run's other figures still stand.
