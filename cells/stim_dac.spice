@@ -15,6 +15,11 @@ XENN ENB EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XSWREF IREF EN BIAS GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLB BIAS ENB GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* DX held at ground while disabled
+* Without it DX floats after each pulse and the charge of SWD's channel and the unit cascode gates leaves it near
+* -0.2 V, which the comparator's input device sees against LVDD. W 2 um sinks the last microamps in tens of ns.
+XCLDX DX ENB GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * reference, one fifth of a unit
 XRB XR BIAS GND GND sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XRT BIAS CAS XR GND sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64

@@ -16,6 +16,13 @@ XSWG1 E1 GATEG1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 a
 XSWD0 E0 GATED0 DT BODY0 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 XSWD1 E1 GATED1 DT BODY1 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 
+* deep n-wells under the isolated p-wells, tied to LVDD
+* Each SWD and its well-on switch share one p-well of about 30 x 20 um in a deep n-well of about 36 x 26 um
+XDNW0 BODY0 LVDD sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
+XDNW1 BODY1 LVDD sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
+XSUB0 GND LVDD sky130_fd_pr__model__parasitic__diode_ps2dn area=936 perim=124
+XSUB1 GND LVDD sky130_fd_pr__model__parasitic__diode_ps2dn area=936 perim=124
+
 * well switches
 * W 10 um: carries up to 0.5 mA of well current with under 0.1 V of drop at Vgs 3.5 V
 XWELLON0 DX GATED0 BODY0 BODY0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6

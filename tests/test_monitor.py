@@ -53,6 +53,14 @@ def test_well_below_substrate():
     assert stress("monitor_well.sp")["fwd"][0] == pytest.approx(0.2, abs=1e-3)
 
 
+def test_well_diode_forward():
+    assert stress("monitor_diode.sp")["fwd"][0] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_well_diode_reversed_is_not_forward():
+    assert stress("monitor_diode_reversed.sp")["fwd"][0] == pytest.approx(0.0, abs=1e-3)
+
+
 # worst of unequal values
 def test_order_of_devices_does_not_matter():
     assert figures("monitor_stress.sp") == figures("monitor_stress_reversed.sp")
@@ -94,6 +102,11 @@ def test_unknown_subcircuit_fails():
 def test_run_without_high_voltage_device_fails():
     done = run(os.path.join(CASES, "monitor_pmos.sp"), os.path.join(CASES, "monitor_stress.raw.txt"))
     assert done.returncode != 0 and "hv_vgs" in done.stderr
+
+
+def test_diode_with_three_nodes_fails():
+    done = run(os.path.join(CASES, "monitor_diode_three_nodes.sp"), os.path.join(CASES, "monitor_stress.raw.txt"))
+    assert done.returncode != 0 and "not 2" in done.stderr
 
 
 def test_unsaved_node_fails():

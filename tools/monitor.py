@@ -15,6 +15,7 @@ import rawfile  # noqa: E402
 HOLD = 1e-9
 LOW_VOLTAGE = re.compile(r"sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$")
 HIGH_VOLTAGE = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")
+DIODE = re.compile(r"sky130_fd_pr__(model__parasitic__)?diode_\w+$")
 OTHER_DEVICE = re.compile(r"sky130_fd_pr__")
 KIT_CELL = re.compile(r"sky130_fd_sc_\w+")
 GROUND = {"0", "gnd"}
@@ -80,7 +81,7 @@ def read_netlist(path, seen=None):
 
 
 def devices(subcircuits, top):
-    """Every MOSFET as (path, model, {terminal: node}, inside a kit cell), with nodes named as ngspice saves them."""
+    """Every MOSFET and diode as (path, model, {terminal: node}, inside a kit cell), nodes named as ngspice saves them."""
     found = []
 
     def walk(instances, prefix, mapping, in_kit_cell=False):
@@ -95,6 +96,10 @@ def devices(subcircuits, top):
                 if len(nodes) != 4:
                     raise MonitorError(f"{prefix}{name} ({model}) has {len(nodes)} terminals, not 4")
                 found.append((prefix + name, model, dict(zip("dgsb", nodes)), in_kit_cell))
+            elif DIODE.match(model):
+                if len(nodes) != 2:
+                    raise MonitorError(f"{prefix}{name} ({model}) has {len(nodes)} terminals, not 2")
+                found.append((prefix + name, model, dict(zip("ac", nodes)), in_kit_cell))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(nodes):
@@ -171,6 +176,8 @@ def _range_min(values, low, high):
 
 def signals(model, nodes):
     """(rating, label, sign, a, b) for each stress of the device: the value is sign * (v(a) - v(b))."""
+    if DIODE.match(model):
+        return [("fwd", "ac", 1, nodes["a"], nodes["c"])]
     d, g, s, b = (nodes[key] for key in "dgsb")
     found = []
     if LOW_VOLTAGE.match(model):
