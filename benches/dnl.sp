@@ -1,8 +1,6 @@
 DAC path into 1 kOhm: one operating point per code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/stim_dac.spice
-.include ../cells/stim_cascode.spice
-.include ../cells/stim_lowside.spice
+.include ../cells/stim_core.spice
 .include ../cells/stim_highside.spice
 .include ../cells/stim_comp.spice
 .param vdd=1.8 hvdd=9.5 code=15
@@ -44,9 +42,7 @@ VSENSE e1 load 0
 RLOAD load e0 1k
 
 * DAC path
-XDAC dx iref b0 b1 b2 b3 en ibc lvdd 0 stim_dac
-XCAS dt dx lvdd 0 stim_cascode
-XLOW e0 e1 dt dx g0 g1 d0 d1 gon0 gon1 vhl lvdd 0 stim_lowside
+XCORE e0 e1 dx iref b0 b1 b2 b3 en ibc g0 g1 d0 d1 gon0 gon1 body0 body1 vhl lvdd 0 stim_core
 XHIGH e0 e1 h0 h1 on0 on1 hvdd vhl lvdd 0 stim_highside
 XCOMP dx ibc en cmp lvdd 0 stim_comp
 

@@ -43,9 +43,9 @@ RLOAD load e1 6.2k
 
 XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 stim_channel
 
-* Gear and a tight truncation tolerance, so the step resolves the handover at the start of phase 2
-.option method=gear trtol=1
-.tran 50n {tend} 0 200n
+* Gear integration and step limits, as in pulse_rc
+.option method=gear gmin=1e-10
+.tran 50n {tend} 0 100n
 
 * settled current of each phase
 .meas tran i1 avg par('-i(vsense)') from={t1+4u} to={t2}

@@ -46,10 +46,12 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .csparam t1c={t1} t2c={t2} t3c={t3} t4c={t4} tendc={tend} qphasec={qphase} vddc={vdd}
 
-* Gear and a tight truncation tolerance: with the defaults the step jumps across the handover, and the
-* gate-state sense and the switches then take a path that finer steps do not reproduce.
-.option method=gear trtol=1
-.tran 50n {tend} 0 200n
+* Gear integration: the trapezoidal method steps across the handover onto a false path and rings after the pulse.
+* The default truncation tolerance matches forced 1 ns steps at the handover (doc/failures); trtol=1 costs 2.5 times
+* the iterations. Steps of up to 200 ns with gmin at its default let latches of the extracted kit cells flip with no
+* clock at ff_hot, so the step is held to 100 ns and gmin raised to 100 pS (about 0.5 uA over the whole channel).
+.option method=gear gmin=1e-10
+.tran 50n {tend} 0 100n
 
 .control
 set filetype=binary
@@ -81,13 +83,21 @@ let net_q_pct = abs(q_net)/qphasec*100
 * dropout handover
 meas tran fire_v find v(e1) when v(xchan.cmp)=$&cmp_half rise=1 from=$&fire_start
 
+* both ground switches open at rest, before the pulse and in the closing short after it settles
+let rest_start = 4e-6
+let short_start = t4c + 3e-6
+let both_open = (v(xchan.g0) lt cmp_half) and (v(xchan.g1) lt cmp_half)
+meas tran open_before integ both_open from=$&rest_start to=$&t1c
+meas tran open_after integ both_open from=$&short_start to=$&tendc
+let rest_open_ns = (open_before + open_after)*1e9
+
 * active overhead in phase 1
 let supply_current = i(viref) - i(vlvdd) - i(vhvdd) - i(vvhl)
 meas tran supply avg supply_current from=$&overhead_start to=$&overhead_end
 meas tran stimulus avg sense_negative from=$&overhead_start to=$&overhead_end
 let overhead_ua = (supply - stimulus)*1e6
 
-print q1_nc q2_nc q_err_pct net_q_pct overhead_ua
+print q1_nc q2_nc q_err_pct net_q_pct overhead_ua rest_open_ns
 write pulse_rc.raw
 .endc
 

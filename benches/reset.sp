@@ -48,9 +48,9 @@ CELEC middle e1 33n
 
 XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 stim_channel
 
-* Gear and a tight truncation tolerance, so the step resolves the exit sequence
-.option method=gear trtol=1
-.tran 50n {treset+60u} 0 200n
+* Gear integration and step limits, as in pulse_rc
+.option method=gear gmin=1e-10
+.tran 50n {treset+60u} 0 100n
 
 .control
 set filetype=binary

@@ -1,6 +1,4 @@
-.include stim_dac.spice
-.include stim_cascode.spice
-.include stim_lowside.spice
+.include stim_core.spice
 .include stim_highside.spice
 .include stim_comp.spice
 .include ../build/logic/stim_ctrl.spice
@@ -11,19 +9,23 @@
 XCTRL CLK RST_N STATE0 STATE1 POL CODE0 CODE1 CODE2 CODE3 CMP ON0 ON1 GON0 GON1 H0 H1 G0 G1 D0 D1 B0 B1 B2 B3 EN LVDD GND stim_ctrl
 
 * analog blocks
-XDAC DX IREF B0 B1 B2 B3 EN IBC LVDD GND stim_dac
-XCAS DT DX LVDD GND stim_cascode
-XLOW E0 E1 DT DX G0 G1 D0 D1 GON0 GON1 VHL LVDD GND stim_lowside
+XCORE E0 E1 DX IREF B0 B1 B2 B3 EN IBC G0 G1 D0 D1 GON0 GON1 BODY0 BODY1 VHL LVDD GND stim_core
 XHIGH E0 E1 H0 H1 ON0 ON1 HVDD VHL LVDD GND stim_highside
 XCOMP DX IBC EN CMP LVDD GND stim_comp
+
+* deep n-well junctions of the core
+* Magic extracts none, so they stand here with the drawn sizes: deep n-wells of 20.7 x 16.5 um at LVDD, each holding
+* one SWD p-well of about 17.7 x 13.5 um inside its ring
+XDNW0 BODY0 LVDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=239 perim=62
+XDNW1 BODY1 LVDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=239 perim=62
+XSUB0 GND LVDD sky130_fd_pr__model__parasitic__diode_ps2dn area=341 perim=74
+XSUB1 GND LVDD sky130_fd_pr__model__parasitic__diode_ps2dn area=341 perim=74
 
 * estimated wire loads
 * E0, E1: 1 mm of metal 3 to the pad at about 0.1 fF/um, and the pad's own 150 fF
 CWE0 E0 GND 250f
 CWE1 E1 GND 250f
-* DT: 200 um of wide metal 2 joining the four switch sources to the cascode
-CWDT DT GND 50f
-* DX, IBC: short runs inside the core
+* DX, IBC: short runs from the core to the comparator
 CWDX DX GND 20f
 CWIBC IBC GND 10f
 * control nets: 100 um from the logic to each block at about 0.15 fF/um

@@ -17,8 +17,9 @@ XCLB BIAS ENB GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * DX held at ground while disabled
 * Without it DX floats after each pulse and the charge of SWD's channel and the unit cascode gates leaves it near
-* -0.2 V, which the comparator's input device sees against LVDD. W 2 um sinks the last microamps in tens of ns.
-XCLDX DX ENB GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* -0.2 V, which the comparator's input device sees against LVDD. A 5 V device, because DX still dips for a few ns
+* at the edge that turns the clamp on, with LVDD on its gate. W 4 um sinks the charge in tens of ns.
+XCLDX DX ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference, one fifth of a unit
 XRB XR BIAS GND GND sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64

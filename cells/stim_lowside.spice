@@ -1,4 +1,4 @@
-.subckt stim_lowside E0 E1 DT DX G0 G1 D0 D1 GON0 GON1 VHL LVDD GND
+.subckt stim_lowside E0 E1 DT DX G0 G1 D0 D1 GON0 GON1 BODY0 BODY1 VHL LVDD GND
 
 * ground switches
 * W 120 um: 19 Ohm at ss_hot with Vgs 4 V, under the 25 Ohm budget
@@ -12,16 +12,10 @@ XSWG1 E1 GATEG1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 a
 * drain current. Tying the well to DX while the switch is on returns that current to the DAC, which alone sets
 * the electrode current. DX rather than DT, because a tie to DT sees only the switch's own Vgs of about 0.7 V
 * and drops enough to forward-bias the source junction. The well goes to ground while the switch is off,
-* because E can then sit below DT.
+* because E can then sit below DT. The p-wells are ports: Magic extracts no deep n-well junction, so the junctions
+* to the deep n-wells (tied to LVDD here) stand in stim_channel.
 XSWD0 E0 GATED0 DT BODY0 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 XSWD1 E1 GATED1 DT BODY1 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247 ps=247
-
-* deep n-wells under the isolated p-wells, tied to LVDD
-* Each SWD and its well-on switch share one p-well of about 30 x 20 um in a deep n-well of about 36 x 26 um
-XDNW0 BODY0 LVDD sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
-XDNW1 BODY1 LVDD sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
-XSUB0 GND LVDD sky130_fd_pr__model__parasitic__diode_ps2dn area=936 perim=124
-XSUB1 GND LVDD sky130_fd_pr__model__parasitic__diode_ps2dn area=936 perim=124
 
 * well switches
 * W 10 um: carries up to 0.5 mA of well current with under 0.1 V of drop at Vgs 3.5 V

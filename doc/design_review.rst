@@ -99,3 +99,70 @@ The last column names the test or run that covers each finding, and whether it e
        (GON0, GON1). Polarity and code hold through a reset while any switch reports on.
      - ``make resets`` at 60.3, 115.3 and 140.3 us (exists, not in CI). At tt fwd_max_v is 0.218 V on the
        channel's own devices in each.
+
+Review of the first step
+------------------------
+
+The channel as first built was read again as a design review, with one fresh reader for the parts that
+departed from the plan (isolated SWD wells, ground-switch sense, exit sequences, the handover register clocked
+by the comparator). Findings 11 to 18 came from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - A reset in phase 1 with POL = 1 lost the polarity during its own exit. After SWH_R opened and before
+       SWG_A reported on, all four senses read off for a few ns, the polarity register cleared, SWG0 (the
+       return) closed first and E1 was clamped near -0.6 V.
+     - breaks junction
+     - SWG_A closes at once on every entry into rest, so GON_A is up while ON_R still reports on. At the start
+       of phase 1 SWG_A stays on until ON_R reports SWH_R on, and in the interphase it closes as soon as ON_R
+       reports off. A window of a few ns remains at the entry into the interphase (finding 19).
+     - exits rows at every corner, POL 0 and 1 (RESULT_11)
+   * - 12
+     - DX floated after every pulse and settled near -0.2 V, which put 2.00 V (tt) and 2.17 V (ff_hot) on the
+       comparator's DX input device.
+     - breaks lv_rating on a channel device
+     - A 5 V clamp (nfet_g5v0d10v5, 4 um) holds DX at ground whenever EN is low. EN is on in the interphase, so
+       the preset of DX through SWD_R is kept.
+     - pulse_rc lv_analog_max_v at every corner (RESULT_12)
+   * - 13
+     - The logic's kit cells were simulated without junction areas or capacitance.
+     - no physical figure for lv_rating and junction
+     - Every kit cell of the logic is listed in signoff/stim.toml with parasitics = "c", so it is simulated
+       from the kit's own layout, extracted. The monitor prints the channel's own devices apart from the kit
+       cells, and the project's rows hold the channel's own to the same ratings.
+     - pulse_rc and exits at every corner (RESULT_13)
+   * - 14
+     - The isolated SWD p-wells had no deep n-well in the schematic, so the monitor never saw those junctions.
+     - hides a junction
+     - Each SWD p-well sits in a deep n-well tied to LVDD, with the kit's p-well to deep n-well and substrate
+       to deep n-well junctions in stim_lowside. The monitor reads diodes.
+     - pulse_rc and exits fwd figures; monitor tests on a diode of known bias (RESULT_14)
+   * - 15
+     - pulse_rc cost 39 minutes a corner with Gear and trtol=1, and CI took 2,547 s with half of the
+       specification built.
+     - misses the 30-minute aim
+     - Gear with the default truncation tolerance, checked against forced 1 ns steps at the handover on the
+       compressed pulse.
+     - the compressed pulse with and without forced steps; pulse_rc time in CI (RESULT_15)
+   * - 16, 17
+     - At ff_hot the logic's registers changed state with no clock edge, on cells simulated without
+       junction capacitance.
+     - breaks fire, recover and junction at ff_hot
+     - Kit cells from their extracted layout (finding 13), and a pulse_rc figure for the time both ground
+       switches are open at rest.
+     - pulse_rc rest_open_ns and fire_v at every corner (RESULT_16)
+   * - 18
+     - Each phase 1 started with both terminals floating for 500 ns, kicked to -0.2 V by the ground
+       switches' gate edges.
+     - degrades the junction margin
+     - SWD_A closes at the falling edge into phase 1 while SWG_A still holds E_A, and SWG_A opens once ON_R
+       reports SWH_R on.
+     - pulse_rc fwd_analog_max_v (RESULT_18)

@@ -66,22 +66,22 @@ module stim_ctrl (
 
     // WANTED SWITCHES
     logic rest;
-    logic want_h_return, want_d_active, want_d_return, want_g_active, want_dac, want_bias;
+    logic want_h_return, want_d_active, want_d_return, want_dac, want_bias;
 
     assign rest          = phase == REST;
     assign want_h_return = phase == PHASE1;
     assign want_d_active = phase == PHASE1;
     assign want_d_return = phase == INTERPHASE || phase == PHASE2;
-    assign want_g_active = phase == INTERPHASE || phase == PHASE2;
     assign want_dac      = phase == PHASE1 || phase == PHASE2;
     assign want_bias     = !rest;
 
-    // Opening follows the falling edge at once; closing waits for the next rising edge.
-    logic [5:0] closed;
+    // Opening follows the falling edge at once; closing waits for the next rising edge. SWD_A and the
+    // ground switches are the exceptions below.
+    logic [4:0] closed;
 
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) closed <= '0;
-        else        closed <= {want_h_return, want_d_active, want_d_return, want_g_active, want_dac, want_bias};
+        else        closed <= {want_h_return, want_d_active, want_d_return, want_dac, want_bias};
 
     // HANDOVER
     logic armed, fired, fire_set, fire_clear;
@@ -104,19 +104,31 @@ module stim_ctrl (
     // SWITCH DRIVES
     logic h_active, h_return, d_active, d_return, g_active, g_return, dac_on, bias_on;
 
+    // At the end of phase 1 SWH_R stays on until GON_A reports SWG_A on, so that a sense reads on throughout.
+    // The hold term is already true in phase 1, so the falling edge leaves no glitch on the drive.
     assign h_active = fired && armed;
-    assign h_return = want_h_return && closed[5];
-    assign d_active = want_d_active && closed[4];
-    assign d_return = (want_d_return && closed[3]) || fired;
+    assign h_return = closed[4] && (want_h_return || (on_return && !grounded_active));
+    assign d_return = (want_d_return && closed[2]) || fired;
     assign dac_on   = (want_dac && closed[1]) || fired;
     assign bias_on  = (want_bias && closed[0]) || fired;
 
-    // At rest the active side grounds first, once the return's high side is off, because
-    // the electrode is left charged with the return terminal higher. After a handover the
-    // active ground overlaps the active high side as it opens, so that the DAC can keep
-    // drawing until ON reports the high side off. The return side grounds last.
-    assign g_active = rest ? !on_return
-                           : want_g_active && closed[2] && !(fired && on_active);
+    // SWD_A closes at the falling edge into phase 1, while SWG_A still holds the active terminal. SWG_A
+    // opens only once ON_R reports SWH_R on, so the active terminal never floats and one sense always
+    // reads on while the electrode can hold charge.
+    assign d_active = want_d_active;
+
+    // The active side grounds at once on every entry into rest or the interphase, overlapping SWH_R as it
+    // opens through the electrode, so that GON_A is up before the senses can all read off and the polarity
+    // survives the exit. The electrode is left charged with the return terminal higher, so the return side
+    // grounds last. After a handover the DAC keeps drawing until ON_A reports SWH_A off, and in phase 2 SWG_A
+    // opens once ON_A reports SWH_A on.
+    always_comb
+        case (phase)
+            PHASE1:  g_active = !(closed[3] && on_return);
+            PHASE2:  g_active = !(fired && on_active);
+            default: g_active = 1'b1;
+        endcase
+
     assign g_return = rest && !on_active && !on_return && !fired && grounded_active;
 
     assign H0 = pol ? h_return : h_active;

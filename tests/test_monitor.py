@@ -61,6 +61,14 @@ def test_well_diode_reversed_is_not_forward():
     assert stress("monitor_diode_reversed.sp")["fwd"][0] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_diode_element_forward():
+    assert stress("monitor_diode_element.sp")["fwd"][0] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_diode_element_reversed_is_not_forward():
+    assert stress("monitor_diode_element_reversed.sp")["fwd"][0] == pytest.approx(0.0, abs=1e-3)
+
+
 # worst of unequal values
 def test_order_of_devices_does_not_matter():
     assert figures("monitor_stress.sp") == figures("monitor_stress_reversed.sp")
@@ -107,6 +115,11 @@ def test_run_without_high_voltage_device_fails():
 def test_diode_with_three_nodes_fails():
     done = run(os.path.join(CASES, "monitor_diode_three_nodes.sp"), os.path.join(CASES, "monitor_stress.raw.txt"))
     assert done.returncode != 0 and "not 2" in done.stderr
+
+
+def test_diode_element_on_unknown_model_fails():
+    done = run(os.path.join(CASES, "monitor_diode_element_own_model.sp"), os.path.join(CASES, "monitor_stress.raw.txt"))
+    assert done.returncode != 0 and "own_junction" not in done.stdout and "diode" in done.stderr
 
 
 def test_unsaved_node_fails():

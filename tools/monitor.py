@@ -73,7 +73,7 @@ def read_netlist(path, seen=None):
                 raise MonitorError(f"{path}: .ends without .subckt")
             subcircuits.setdefault(inside[0], (inside[1], inside[2]))
             inside = None
-        elif first.startswith("x"):
+        elif first.startswith("x") or first.startswith("d"):
             (inside[2] if inside else top).append(words)
         elif first == ".control":
             break
@@ -88,6 +88,11 @@ def devices(subcircuits, top):
         for words in instances:
             name = words[0].lower()
             nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if name.startswith("d"):
+                if len(nodes) != 3 or not DIODE.match(nodes[-1]):
+                    raise MonitorError(f"diode {prefix}{name} is not two nodes and a kit diode model")
+                found.append((prefix + name, nodes[-1], dict(zip("ac", [_node(node, prefix, mapping) for node in nodes[:2]])), in_kit_cell))
+                continue
             if len(nodes) < 2:
                 raise MonitorError(f"instance {prefix}{name} names no subcircuit")
             model, nodes = nodes[-1], nodes[:-1]

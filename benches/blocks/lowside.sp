@@ -23,7 +23,7 @@ RE1 vhl e1 2k
 VDT dt 0 0.5
 VDX dx 0 0.3
 
-XLOW e0 e1 dt dx g0 g1 d0 d1 gon0 gon1 vhl lvdd 0 stim_lowside
+XLOW e0 e1 dt dx g0 g1 d0 d1 gon0 gon1 body0 body1 vhl lvdd 0 stim_lowside
 CGON0 gon0 0 20f
 CGON1 gon1 0 20f
 

@@ -18,9 +18,23 @@ When EN and the bits rise together, the bit lines share their charge with CAS, w
 
 Keep GATE's capacitance small. While CAS is above its bias, the reference's cascode, whose drain is BIAS at 0.52 to 0.61 V, goes into triode while the units' cascodes, with DX at 0.5 V or more, do not. The reference then carries its 15 uA at a lower BIAS and the output comes up low. With 2 pF on GATE this stretched the settling to 1.08 us at tt.
 
+The rows startup_dac, startup_dac_cascode, startup_dac_ramp, startup_dac_ramp_cascode and startup_dac_ramp_state show the start-up at every locked corner (bench startup_dac, schematic). Each case is the DAC at code 15 under stim_cascode, with DT fed from 2.2 V through 1 kOhm, IBC loaded by stim_comp, and IREF from a pfet_01v8 mirror on the DAC's own supply. EN and the bits come from sky130_fd_sc_hd__buf_2 cells. In the first case EN rises at 1 us with LVDD up. In the second LVDD ramps from 0 to its corner value over 10 us with EN tied to it through 1 kOhm, so the block starts with every input already high. Settling is the last time the current or the cascode line CAS is 1% away from its final value. The ramp case is counted from the start of the ramp, because the block settles during the last 2 us of it.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settle_en_us, current after EN | 1 | 0.737 | 0.627 | 0.710 | 0.727 |
+| cascode_en_us, CAS after EN | 1 | 0.582 | 0.587 | 0.511 | 0.754 |
+| settle_ramp_us, current from the ramp's start | 11 | 8.29 | 9.84 | 9.14 | 7.09 |
+| cascode_ramp_us, CAS from the ramp's start | 11 | 8.66 | 9.82 | 9.30 | 8.42 |
+| final current (uA), both cases | | 1124.3 | 1118.3 | 1121.4 | 1129.3 |
+| final CAS (V), both cases | | 0.713 | 0.759 | 0.711 | 0.679 |
+| ramp_match_pct, ramp against enable | 0.5 | 0 | 0 | 0 | 0 |
+
+The replica has one operating point: after the ramp the current and CAS equal those after an enable to all printed digits.
+
 ### Ratings
 
-Every node of the block is driven from LVDD or GND through 1.8 V devices, and DX is held at or below LVDD - Vt by the cascode, so no two terminals see more than LVDD (1.98 V at ff_hot) in any state or on a supply ramp. This follows from the topology. We did not simulate a ramp. In dac_tran at tt, BIAS dips to -0.02 V for a few ns when EN rises.
+Every node of the block is driven from LVDD or GND through 1.8 V devices, and DX is held at or below LVDD - Vt by the cascode, so no two terminals see more than LVDD (1.98 V at ff_hot) in any state or on a supply ramp. This follows from the topology. The ramp of startup_dac is not checked by the overstress monitor. In dac_tran at tt, BIAS dips to -0.02 V for a few ns when EN rises.
 
 ## Ports
 
