@@ -24,12 +24,12 @@ $(BUILD)/layout/stim_core.gds: layout/stim_core.tcl
 
 # The channel simulates this extraction, with parallel fingers merged: Magic's own flat netlist holds 3,076
 # transistors and made each channel run six times slower.
-$(BUILD)/layout/stim_core.spice: $(BUILD)/layout/stim_core.gds layout/extract.tcl tools/merged_areas.py
+$(BUILD)/layout/stim_core.spice: $(BUILD)/layout/stim_core.gds layout/extract.tcl tools/merged_fingers.py
 	rm -rf $(BUILD)/layout/extract && mkdir -p $(BUILD)/layout/extract
 	cd $(BUILD)/layout/extract && CORE_GDS=../stim_core.gds CORE_NETLIST=stim_core.spice \
 	  $(MAGIC) ../../../layout/extract.tcl < /dev/null > extract.log 2>&1
 	grep -q "exttospice finished" $(BUILD)/layout/extract/extract.log
-	$(PYTHON) tools/merged_areas.py $(BUILD)/layout/extract/stim_core.spice $@
+	$(PYTHON) tools/merged_fingers.py $(BUILD)/layout/extract/stim_core.spice $@
 
 # LOGIC
 logic: $(BUILD)/logic/stim_ctrl.spice

@@ -25,7 +25,7 @@ Whole channel: one way into rest from a charged 1 kOhm + 33 nF electrode
 .param tsave=2.6u
 
 * Start the capacitor above the 3.41 V of a full-scale phase 1, because the ground switches discharge it for
-* 1.5 us before phase 1. After the handover cases start low enough for the comparator to fire about 1 us into phase 2.
+* 1.5 us before phase 1. After the handover cases start low enough for the comparator to fire as phase 2 starts.
 .param vstart={stage == 4 ? 1.32 : (stage == 1 ? 3.55 : 3.58)}
 
 * STATE levels: the legal walk up to the exit, then the level of the exit
@@ -75,7 +75,7 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .csparam texitc={texit} hvddc={hvdd} vddc={vdd} polc={pol}
 
-.option method=gear
+.option method=gear gmin=1e-10
 .tran 10n {tstop} {tsave} {maxstep}
 
 .control

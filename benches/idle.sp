@@ -3,8 +3,8 @@ Whole channel at rest: supplies ramped from zero, clock stopped
 .include ../cells/stim_channel.spice
 .param vdd=1.8 hvdd=9.5
 
-* supplies ramp up over 10 us, HVDD and its 5 V rail first
-VLVDD lvdd 0 pwl(0 0 20u 0 30u {vdd})
+* supplies ramp up together over 10 us, the order that stim_highside allows
+VLVDD lvdd 0 pwl(0 0 10u {vdd})
 VHVDD hvdd 0 pwl(0 0 10u {hvdd})
 VVHL vhl_source 0 pwl(0 0 10u {hvdd-5})
 RVHL vhl_source vhl 100

@@ -59,6 +59,9 @@ XNAND_P1 fired_n stage2 LVDD LVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0
 XNAND_P2 fired_n EN LVDD LVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNAND_N1 fired_n stage2 nand GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNAND_N2 nand EN GND GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Tie the stack node to ground with 32 fF. It floats while stage2 is low, and EN's falling edge at the end of a
+* pulse pulled it 0.16 V below ground, 2.14 V across XNAND_N1 at ff_hot.
+XNANDCAP nand GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 XOUT_P CMP fired_n LVDD LVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOUT_N CMP fired_n GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -166,3 +166,64 @@ by the comparator). Findings 11 to 18 came from it.
      - SWD_A closes at the falling edge into phase 1 while SWG_A still holds E_A, and SWG_A opens once ON_R
        reports SWH_R on.
      - pulse_rc fwd_analog_max_v (RESULT_18)
+
+Review of the changes of the second step
+----------------------------------------
+
+The changes made for findings 11, 12, 14 and 18 (the DX clamp, the deep n-wells, the entries into rest and
+into phase 1) were described apart from the project and given to a fresh reader with the specification and
+the plan, before they were built. Its answers, with the drawn core's well ports, went to a second fresh reader.
+Findings 19 to 27 came from the two readings; some were worked with short ngspice runs of kit devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The four senses all read off at the entry into the interphase (SWH_R opening, SWG_A waiting for the
+       rising edge) and at the start of phase 1 (SWG_A open, SWH_R not yet reporting on). A reset with
+       POL = 1 inside either window cleared the polarity, and the return side was grounded first: E1 towards
+       -3.4 V, clamped near -0.6 V.
+     - breaks junction
+     - Make before break at both: at the start of phase 1 SWG_A opens only once ON_R reports SWH_R on; at the
+       entry into the interphase or rest SWG_A closes at once and SWH_R opens only once GON_A reports SWG_A
+       on. One sense reads on at every moment of a pulse.
+     - exits rows, POL 0 and 1 (RESULT_19)
+   * - 20
+     - The first DX clamp was a 1.8 V device with LVDD on its gate while DX dipped below ground for a few ns.
+     - breaks lv_rating at ff_hot
+     - The clamp is an nfet_g5v0d10v5. The comparator's input still faces its tail at LVDD while disabled,
+       so the dip remains across that device.
+     - pulse_rc lv_analog_max_v at ff_hot (RESULT_20)
+   * - 21
+     - The test mode fixes SWG0, SWH1 and T_D whatever the polarity register holds, and no rest rule closes
+       T_G. A reset during the count would ground E1 against the charged dummy.
+     - breaks junction in test mode
+     - The sequencer's exit treats E0 as A and E1 as R whatever the polarity register holds, opens T_D at
+       once and closes T_G with SWG1. It is a rule of the test sequencer, not built yet.
+     - the testmode bench and the logic bench (not built; signoff/pending)
+   * - 22
+     - ON reports a high-side switch off once its gate is back near HVDD, but a switch that never reported
+       on (a reset during SWH_R's turn-on) reads off while its gate is still partly down, so SWG_R can close
+       into a conducting SWH_R, 5 to 23 mA from HVDD to ground for tens of ns.
+     - shoot-through, no row broken
+     - A separate off sense near HVDD on each high-side switch. Not built; the case stands in
+       signoff/pending.
+     - none yet (signoff/pending, highside_off_sense)
+   * - 23
+     - The overlaps at the start of phase 1 and at the entry into the interphase add charge in the phase-1
+       direction that the charge budget does not carry.
+     - degrades the main margin
+     - Measured rather than estimated: the overlaps last the sense latency, tens of ns.
+     - pulse_rc q1_nc at every corner (RESULT_23)
+   * - 24
+     - The well sizes of the schematic (30 x 20 um in 36 x 26 um) and of the layout (deep n-wells of about
+       21 x 17 um) disagreed.
+     - none
+     - The junctions take the drawn sizes: deep n-wells of 20.7 x 16.5 um (341 um2), p-wells of about 239 um2.
+     - cells/stim_channel.spice

@@ -2,7 +2,7 @@
 
 The channel drives one electrode pair (E0, E1) with biphasic constant-current pulses of 0 to 1.125 mA in 75 uA steps, from LVDD 1.62 to 1.98 V and HVDD 9.0 to 10.0 V over 0 to 70 C. It is an electrode-invariant modified H-bridge: the balancing phase first discharges the electrode through the active side's ground switch and the current DAC, and a continuous-time comparator hands the return from ground to HVDD once the DAC-side terminal falls to about 0.15 V. The scheme follows "High-Voltage Compliant, Electrode-Invariant Neural Stimulation Electronics Compatible with Low-Voltage, Bulk-CMOS Integration" (Sections 2.3 and 3.1), with a fixed HVDD.
 
-All figures below are from the schematic (first-cut transistors with estimated wire loads), simulated in ngspice by `signoff sim` or `signoff run` as named. No layout is drawn yet.
+Figures below are from ngspice runs of the channel with the core (stim_dac, stim_cascode, stim_lowside) drawn and extracted (capacitance only), and the other blocks as schematics with estimated wire loads. Each table names its run and says whether the core was extracted. The logic's kit cells are simulated from the kit's own layout, extracted with their junctions and capacitance.
 
 ## Blocks
 
@@ -14,9 +14,10 @@ All figures below are from the schematic (first-cut transistors with estimated w
 | stim_highside | cells/stim_highside.spice | pfet_g5v0d10v5, nfet_g5v0d10v5 | SWH0/1 to HVDD, HVDD/VHL latches, gate sense ON0/1 |
 | stim_comp | cells/stim_comp.spice | pfet_01v8, nfet_01v8, res_high_po | dropout comparator, VT = 2.5 uA x 51 kOhm at DX |
 | stim_ctrl | rtl/stim_ctrl.sv | sky130_fd_sc_hd (Yosys) | state decoding, break-before-make, handover latch, exit sequence |
-| stim_channel | cells/stim_channel.spice | | the top: blocks, gate netlist, wire estimates |
+| stim_core | cells/stim_core.spice, layout/stim_core.tcl | the three blocks above | the drawn core: common-centroid DAC array, mirrored switch pairs, split cascode, deep n-wells (stim_core.md) |
+| stim_channel | cells/stim_channel.spice | | the top: core, high side, comparator, gate netlist, deep n-well junctions, wire estimates |
 
-The block notes (stim_dac.md, stim_comp.md, stim_highside.md) give each block's ports, sizes and block-bench figures.
+The block notes (stim_dac.md, stim_comp.md, stim_highside.md, stim_lowside.md, stim_core.md) give each block's ports, sizes and block-bench figures.
 
 ## Pins
 
@@ -24,8 +25,8 @@ The block notes (stim_dac.md, stim_comp.md, stim_highside.md) give each block's 
 |---|---|---|---|
 | E0, E1 | io | 0 to HVDD + 0.25 V | electrode terminals |
 | HVDD | supply | 9.0 to 10.0 V | stimulus supply |
-| VHL | supply | HVDD - 5 V | low rail of the high-side drivers and gate rail of the low-side switches; it must ramp with HVDD |
-| LVDD, GND | supply | 1.62 to 1.98 V | core supply, ground and substrate |
+| VHL | supply | HVDD - 5 V | low rail of the high-side drivers and gate rail of the low-side switches; it must follow HVDD up, in proportion or held at ground until HVDD passes 5 V |
+| LVDD, GND | supply | 1.62 to 1.98 V | core supply, ground and substrate; LVDD must ramp together with HVDD and VHL |
 | IREF | in | 15 uA into the pin | reference current |
 | CLK | in | LVDD, 1 MHz | pulse clock, stopped at rest |
 | RST_N | in | LVDD | asynchronous reset to rest |
@@ -39,7 +40,7 @@ The block notes (stim_dac.md, stim_comp.md, stim_highside.md) give each block's 
 
 The plot is pulse_rc at tt from the schematic (tools/plot_pulse.py on the run's raw file). Phase 1 runs from 11 us, the interphase from 111 us and phase 2 from 121 us; the comparator hands E0 over to HVDD at 183 us, and the closing short follows from 221 us. The spikes on the current are the terminals' parasitic capacitance charging through the electrode's resistor at each switching event.
 
-The logic samples STATE on the falling edge of CLK. A switch that opens does so at once, and a switch that closes waits for the next rising edge. A is the active electrode and R the return.
+The logic samples STATE on the falling edge of CLK. A switch that opens does so at once, and a switch that closes waits for the next rising edge, except where a sense hands one switch to the next. A is the active electrode and R the return.
 
 | State | SWH_A | SWH_R | SWG_A | SWG_R | SWD_A | SWD_R | DAC | Bias, comparator |
 |---|---|---|---|---|---|---|---|---|
@@ -49,12 +50,13 @@ The logic samples STATE on the falling edge of CLK. A switch that opens does so 
 | phase 2, before the handover | off | off | on | off | off | on | CODE | on |
 | phase 2, after the handover | on | off | off | off | off | on | CODE | on |
 
+- Into phase 1, SWD_A closes at the falling edge while SWG_A still holds E_A, and SWG_R opens. At the next rising edge SWH_R, the DAC and the bias turn on, and SWG_A opens once ON_R reports SWH_R on.
+- Into the interphase or rest, SWG_A closes at once and SWH_R opens once GON_A reports SWG_A on. One gate sense (ON0, ON1, GON0, GON1) reads on at every moment of a pulse, so the polarity register, which clears only with RST_N low and all four senses off, holds through every exit.
 - The handover is asynchronous and makes before it breaks. CMP sets the handover latch, which closes SWH_A at once and opens SWG_A once ON_A reports SWH_A on.
-- Rest is entered at the end of phase 2, on RST_N, and on any STATE sequence other than rest, phase 1, interphase, phase 2, rest. Every switch that is not a ground switch opens at once, except after a handover.
-- Before a handover the return side of the electrode is the higher, so SWG_A closes first, once ON_R reports SWH_R off, and SWG_R closes once GON_A reports SWG_A on.
+- Rest is entered at the end of phase 2, on RST_N, and on any STATE sequence other than rest, phase 1, interphase, phase 2, rest. Before a handover the return side of the electrode is the higher, so SWG_R closes last, once GON_A reports SWG_A on and both high-side switches report off.
 - After a handover SWG_A closes at once and overlaps SWH_A while it opens, and the DAC and SWD_R stay on until ON_A reports SWH_A off. Stopping the DAC first would leave E_R at HVDD plus the electrode's residual voltage.
-- Polarity and code hold through a reset while any switch reports on.
-- Each SWD sits in an isolated p-well that is tied to DX while the switch is on and to ground while it is off. The switch carries up to 7 V in saturation, and its impact-ionisation current then returns to the DAC instead of the substrate, so the DAC alone sets the electrode current.
+- DX is held at ground by a 5 V clamp whenever the bias is off.
+- Each SWD sits in an isolated p-well that is tied to DX while the switch is on and to ground while it is off, over a deep n-well tied to LVDD. The switch carries up to 7 V in saturation, and its impact-ionisation current then returns to the DAC instead of the substrate, so the DAC alone sets the electrode current.
 
 ## Overstress monitor
 
@@ -65,26 +67,15 @@ tools/monitor.py reads the netlist that ngspice ran and the raw file of a pulse_
 | lv_max_v, lv_peak_v | 1.98 V | any two terminals of a 1.8 V device |
 | hv_vgs_max_v, hv_vgs_peak_v | 5.5 V | gate to source of a 5 V device |
 | hv_vds_max_v, hv_vds_peak_v | 10.5 V | drain to source of a 5 V device |
-| fwd_max_v, fwd_peak_v | 0.3 V | drain and source to body of every MOSFET, and every n-well to the substrate |
+| fwd_max_v, fwd_peak_v | 0.3 V | drain and source to body of every MOSFET, every n-well to the substrate, and every kit diode (the deep n-well junctions) |
+
+Each figure is printed twice: over every device, and with the suffix _analog over the channel's own devices without the logic's kit cells. The project's rows hold the channel's own devices to the ratings; the kit cells' figures are the locked rows lv_rating and junction.
 
 Kit cells overshoot their rails for 5 to 15 ps on clock edges at ff_hot, so only a voltage held for 1 ns or longer counts against a rating. Every stress that the electrode drives lasts hundreds of nanoseconds or more and counts in full.
 
-## Resets with the clock stopped
+## Exits and resets
 
-`make resets` runs the reset bench at tt four times: RST_N falls and CLK stops in phase 1 (60.3 us), in the interphase (115.3 us), in phase 2 before the handover (140.3 us) and 2 us after the handover (185.3 us), each on 1 kOhm + 33 nF at full scale, and the run goes on for 60 us. The monitor covers the whole run, the pulse before the reset included. The first table leaves out the logic's kit cells; the second row of each pair includes them.
-
-| Reset at | lv_max_v | hv_vgs_max_v | hv_vds_max_v | fwd_max_v |
-|---|---|---|---|---|
-| 60.3 us, channel devices | 1.964 | 5.025 | 9.510 | 0.218 |
-| 60.3 us, with kit cells | 2.187 | 5.025 | 9.510 | 0.387 |
-| 115.3 us, channel devices | 1.964 | 5.043 | 9.513 | 0.218 |
-| 115.3 us, with kit cells | 2.221 | 5.043 | 9.513 | 0.421 |
-| 140.3 us, channel devices | 1.964 | 5.043 | 9.513 | 0.218 |
-| 140.3 us, with kit cells | 2.221 | 5.043 | 9.513 | 0.421 |
-| 185.3 us, channel devices | 1.964 | 5.063 | 9.541 | 0.218 |
-| 185.3 us, with kit cells | 2.221 | 5.063 | 9.541 | 0.421 |
-
-These runs used the logic as committed before the handover register took a constant D input. That change matters only when the comparator is already high as phase 2 arms it, which no RC reset case reaches. The kit-cell figures come from the internal node between two series PMOS of a sky130_fd_sc_hd__nor2b_1 and of a flip-flop, which float at times and sit up to 0.49 V above LVDD for about a microsecond after a clock edge in the simulation.
+Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence, each in phase 1, the interphase, and phase 2 before and after the handover; POL 0 and 1) is a case of the exits bench, which starts from an electrode charged as a full-scale phase 1 leaves it and judges the terminals and the channel's own devices at every corner (exits.md). Its figures are in the README's table. `make resets` keeps the long runs of a whole pulse with RST_N falling and CLK stopping in each phase; it was not run on this design.
 
 ## Results and simulation cost
 

@@ -60,6 +60,20 @@ With 30 mismatch samples at tt (comp_block, `--samples 30`), vt_fall_v spans 0.1
 
 The delays on the ramp and the step are taken from the moment DX crosses the trip point that comp_tran measures on its own slow ramp (vt_tran_v), and en_fire_ns from EN crossing LVDD/2.
 
+## Firing point with mismatch
+
+The row fire_mismatch holds the firing point to the specification's window of 0.1 to 0.25 V with 30 fixed-seed mismatch samples at each locked corner (bench fire, schematic). The bench has the comparator on the DAC path of phase 2 before the handover: stim_dac at code 15 with its IBC feeding the comparator, stim_cascode, SWD1 and SWG0 of stim_lowside closed by sky130_fd_sc_hd__buf_2 cells, the deep n-well junctions and wire loads of stim_channel, and IREF from a pfet_01v8 mirror. The electrode is 1 kOhm and 33 nF from E1 to the grounded E0, charged to 1.6 V, so E1 starts near 0.45 V and falls at about 34 mV/us as in the pulse. The figure is E1 when CMP crosses LVDD/2. One sample costs about 4 s.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| fire_v, no mismatch (V) | 0.1532 | 0.1670 | 0.1810 | 0.1369 |
+| fire_v, 30 samples, least (V) | 0.1455 | 0.1589 | 0.1730 | 0.1294 |
+| fire_v, 30 samples, greatest (V) | 0.1638 | 0.1794 | 0.1919 | 0.1453 |
+| fire_v, sigma (mV) | 4.3 | 4.8 | 4.4 | 4.0 |
+| dx_fire_v, DX at firing, range (V) | 0.1206 to 0.1361 | 0.1310 to 0.1480 | 0.1383 to 0.1534 | 0.1052 to 0.1184 |
+
+The terminal fires 20 to 37 mV above DX, the drop of SWD1 and the cascode at the sagging current. The spread includes the mismatch of the DAC's IBC, which moves VT in proportion. The closest approach to the window is 29 mV above its floor at ff_hot. At the crossed corners without mismatch (the note on block benches at crossed corners), vt_fall_v runs from 0.1114 V at ss_hot_rc_low to 0.1501 V at ff_hot_rc_high, 1.1 mV below and 2.2 mV above the locked corners' range, so the window keeps about 28 mV at its floor there too.
+
 ## Limits and open points
 
 - VT is proportional to IBC. The benches sink an ideal 5 uA. In runs by hand with IBC at 4 uA and 6 uA, vt_fall_v was 0.0896 V and 0.1353 V at ff_hot and 0.1191 V and 0.1767 V at ss_hot. A 20% error in the DAC's IBC therefore takes VT out of its window at those corners, and the channel's IBC must be accurate to a few percent for the window to hold with mismatch.

@@ -71,13 +71,32 @@ The stress figures cover every 5 V device's gate-source and drain-source as draw
 
 ## Power-up
 
-highside_tran ramps LVDD, HVDD and VHL in all six orders, each over 10 us with 10 us between ramps, with H0 and H1 held low through 1 kOhm. In every order both gates stay within 0.2 mV of HVDD once HVDD is above 3 V, no more than 0.08 uA flows into either load, and ON0 and ON1 are low once LVDD is up.
+LVDD, HVDD and VHL must ramp together, with VHL following HVDD. In that order the block comes up with both switches off and within every rating at every locked corner. The rows startup_highside, startup_highside_report, startup_highside_vgs and startup_highside_junction hold it (bench startup_highside, schematic, overstress monitor with its 1 ns rule). Each supply ramps over 10 us, H0 and H1 sit at ground through 1 kOhm, and each electrode has 1 kOhm to ground. VHL follows HVDD either in proportion (order 0) or as a rail regulated at HVDD - 5 V, which stays at ground until HVDD passes 5 V (order 5).
 
-Two kinds of order overstress the block, and no change inside it can prevent that:
+| Figure, orders 0 and 5 | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| leak_ua, into either load | 1 | 0.068 | 0.067 | 0.069 | 0.069 |
+| on_max_v, ON0 and ON1 once LVDD is up | 0.2 | 0.0000006 | 0.00000001 | 0.000001 | 0.00005 |
+| gate_min_v, G - HVDD once HVDD > 3 V | | -0.00006 | -0.00006 | -0.00006 | -0.00006 |
+| hv_vgs_analog_max_v | 5.5 | 5.00 | 5.00 | 5.00 | 5.00 |
+| fwd_analog_max_v | 0.3 | 0.057 | 0.184 | 0.064 | 0.040 |
+
+The same bench runs the other orders with `signoff sim signoff/stim.toml startup_highside --at order=1,2,3,4`. They keep both switches off and every gate within 5 V, but they forward-bias a junction beyond 0.3 V for microseconds:
+
+| Order | Forward bias held 1 ns, tt, ss_cold, ss_hot, ff_hot (V) | Junction |
+|---|---|---|
+| 1: LVDD, then HVDD with VHL in proportion | 0.379, 0.432, 0.335, 0.298 | drain of XSNC (SENSEC) to its n-well at HVDD |
+| 3: LVDD, then HVDD with regulated VHL | 0.379, 0.432, 0.335, 0.298 | the same |
+| 2: HVDD with VHL in proportion, then LVDD | 0.281, 0.401, 0.250, 0.121 | drain of XENP1 (EN) to its n-well at LVDD |
+| 4: HVDD with regulated VHL, then LVDD | 0.236, 0.356, 0.203, 0.123 | the same |
+
+With LVDD up and HVDD at ground, the LVDD ramp couples about 1 nA into SENSED and SENSEC through the clamp XCLP, whose gate EN follows LVDD. The diode XMD passes that current only at 0.3 to 0.43 V, and SENSEC carries it onto the unpowered n-well of XSNC. With HVDD up first, SENSEC follows HVDD through the sense cascode while XCLP is off, and XCLP's overlap capacitance lifts the floating EN above the unpowered LVDD well. Both currents are below a nanoamp and no device is harmed, but the rating is a voltage rule and the rule is missed.
+
+The orders in which VHL does not follow HVDD overstress the block, and no change inside it can prevent that (highside_tran, six sequential ramps):
 
 | Orders | Figure (tt, ss_cold, ss_hot, ff_hot) | Cause |
 |---|---|---|
 | HVDD before VHL (LVDD-HVDD-VHL, HVDD-LVDD-VHL, HVDD-VHL-LVDD) | gate-source 9.5, 9.0, 9.0, 10.0 V | Until VHL arrives, the latch runs between HVDD and ground, so the PMOS gated by its low node sees all of HVDD. In LVDD-HVDD-VHL the sense cascode drain also sits 0.30 to 0.43 V above HVDD. |
 | VHL before HVDD (LVDD-VHL-HVDD, VHL-LVDD-HVDD, VHL-HVDD-LVDD) | forward bias 0.74, 0.80, 0.63, 0.64 V | With HVDD at 0 V, subthreshold and coupled charge from VHL lifts A, B and the middle node above the n-well. The current is in the pA range and only the junction discharges it. |
 
-The orders with VHL ramping together with HVDD are clean. The channel therefore needs VHL to track HVDD during power-up, which a VHL generator referenced to HVDD does. This is not met for the arbitrary orders, and it is stated here rather than hidden.
+A pull-down on SENSED with a 100 fF capacitor there, and 100 fF on EN, brought orders 1 to 4 under 0.3 V at every corner, but held 2.10 V across XMM and 0.43 V on XSNS's drain junction in the switching case at tt. We took it out again. The runs are in the design failure note "stim_highside: junctions forward-biased on supply ramps".
