@@ -78,9 +78,12 @@ XLN1 ONB ACTIVE GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 XLN2 ONB ON LATCHN GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLN3 LATCHN HOLD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Tie LATCHP to LVDD with 32 fF. It floats between two series PMOS while ACTIVE is high, and the edges of ACTIVE
-* and ON kicked it 0.27 V above LVDD for over a nanosecond as the switch opened (2.01 V across XLP2 at tt).
-XLATCHCAP LATCHP LVDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Tie the stack nodes LATCHP to LVDD and LATCHN and ENN to ground with 32 fF each. They float between series devices,
+* and the gate edges kicked LATCHP 0.27 V above LVDD (2.01 V across XLP2 at tt) and LATCHN below ground (2.06 V
+* across XLN2 at ff_hot) for over a nanosecond as the switch opened.
+XLATCHPCAP LATCHP LVDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XLATCHNCAP LATCHN GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XENNCAP ENN GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * output
 XOP ON ONB LVDD LVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
