@@ -4,7 +4,7 @@ LIBERTY  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 CORES    ?= $(shell nproc)
 BUILD    := build
-PULSE_MINUTES := 15
+PULSE_MINUTES := 15 to 25
 export TMPDIR := /tmp
 
 .PHONY: all logic pulse test tools-test signoff resets crossed clean layout

@@ -121,51 +121,59 @@ by the comparator). Findings 11 to 18 came from it.
        SWG_A reported on, all four senses read off for a few ns, the polarity register cleared, SWG0 (the
        return) closed first and E1 was clamped near -0.6 V.
      - breaks junction
-     - SWG_A closes at once on every entry into rest, so GON_A is up while ON_R still reports on. At the start
-       of phase 1 SWG_A stays on until ON_R reports SWH_R on, and in the interphase it closes as soon as ON_R
-       reports off. A window of a few ns remains at the entry into the interphase (finding 19).
-     - exits rows at every corner, POL 0 and 1 (RESULT_11)
+     - SWG_A closes at once on every entry into rest, so GON_A is up while ON_R still reports on. The windows
+       that the second reading found at the start of phase 1 and at the entry into the interphase are closed
+       as finding 19 describes.
+     - exits rows at every corner, POL 0 and 1 (exists): exit_low at least -0.063 V and exit_junction at most
+       0.281 V over the 72 cases
    * - 12
      - DX floated after every pulse and settled near -0.2 V, which put 2.00 V (tt) and 2.17 V (ff_hot) on the
        comparator's DX input device.
      - breaks lv_rating on a channel device
      - A 5 V clamp (nfet_g5v0d10v5, 4 um) holds DX at ground whenever EN is low. EN is on in the interphase, so
        the preset of DX through SWD_R is kept.
-     - pulse_rc lv_analog_max_v at every corner (RESULT_12)
+     - pulse_rc lv_analog_max_v, row channel_lv (exists): 1.93 V at tt on the DX input device, 1.74 and 1.72 V
+       at the slow corners; at ff_hot 2.14 V on the comparator reference device, open (signoff/pending)
    * - 13
      - The logic's kit cells were simulated without junction areas or capacitance.
      - no physical figure for lv_rating and junction
      - Every kit cell of the logic is listed in signoff/stim.toml with parasitics = "c", so it is simulated
        from the kit's own layout, extracted. The monitor prints the channel's own devices apart from the kit
        cells, and the project's rows hold the channel's own to the same ratings.
-     - pulse_rc and exits at every corner (RESULT_13)
+     - pulse_rc at every corner (exists): kit cells 2.03 to 2.58 V and 0.38 to 0.52 V, missed and pending with
+       their first attempt (doc/failures/kit-cells-rating.md); channel_hv_vgs, channel_hv_vds and
+       channel_junction met
    * - 14
      - The isolated SWD p-wells had no deep n-well in the schematic, so the monitor never saw those junctions.
      - hides a junction
      - Each SWD p-well sits in a deep n-well tied to LVDD, with the kit's p-well to deep n-well and substrate
        to deep n-well junctions in stim_lowside. The monitor reads diodes.
-     - pulse_rc and exits fwd figures; monitor tests on a diode of known bias (RESULT_14)
+     - pulse_rc channel_junction (exists): at most 0.21 V with the deep n-well junctions in the run; monitor
+       tests of a diode of known bias in both orientations
    * - 15
      - pulse_rc cost 39 minutes a corner with Gear and trtol=1, and CI took 2,547 s with half of the
        specification built.
      - misses the 30-minute aim
      - Gear with the default truncation tolerance, checked against forced 1 ns steps at the handover on the
        compressed pulse.
-     - the compressed pulse with and without forced steps; pulse_rc time in CI (RESULT_15)
+     - the compressed pulse at tt with a 200 ns largest step and with forced 1 ns steps around the handover: q1
+       21.484 and 21.484 nC, q2 21.837 and 21.838 nC, firing at 0.1494 and 0.1493 V. pulse_rc took 18.5 to 26
+       minutes a corner in a working-tree run with the machine full; CI prints its longest run
    * - 16, 17
      - At ff_hot the logic's registers changed state with no clock edge, on cells simulated without
        junction capacitance.
      - breaks fire, recover and junction at ff_hot
      - Kit cells from their extracted layout (finding 13), and a pulse_rc figure for the time both ground
        switches are open at rest.
-     - pulse_rc rest_open_ns and fire_v at every corner (RESULT_16)
+     - pulse_rc rest_grounded (exists): 0 ns at every corner; fire 0.137 to 0.181 V and recover 0.084 to 0.251
+       us, ff_hot included
    * - 18
      - Each phase 1 started with both terminals floating for 500 ns, kicked to -0.2 V by the ground
        switches' gate edges.
      - degrades the junction margin
      - SWD_A closes at the falling edge into phase 1 while SWG_A still holds E_A, and SWG_A opens once ON_R
        reports SWH_R on.
-     - pulse_rc fwd_analog_max_v (RESULT_18)
+     - pulse_rc channel_junction: at most 0.21 V at every corner, on a core device
 
 Review of the changes of the second step
 ----------------------------------------
@@ -193,13 +201,15 @@ Findings 19 to 27 came from the two readings; some were worked with short ngspic
      - Make before break at both: at the start of phase 1 SWG_A opens only once ON_R reports SWH_R on; at the
        entry into the interphase or rest SWG_A closes at once and SWH_R opens only once GON_A reports SWG_A
        on. One sense reads on at every moment of a pulse.
-     - exits rows, POL 0 and 1 (RESULT_19)
+     - exits rows (exists): every case at every corner reached its phase, and the handover came before the exit
+       in the cases after it
    * - 20
      - The first DX clamp was a 1.8 V device with LVDD on its gate while DX dipped below ground for a few ns.
      - breaks lv_rating at ff_hot
      - The clamp is an nfet_g5v0d10v5. The comparator's input still faces its tail at LVDD while disabled,
        so the dip remains across that device.
-     - pulse_rc lv_analog_max_v at ff_hot (RESULT_20)
+     - pulse_rc channel_lv at ff_hot 2.14 V and exit_lv at ff_hot up to 2.04 V, on comparator devices; open
+       (signoff/pending)
    * - 21
      - The test mode fixes SWG0, SWH1 and T_D whatever the polarity register holds, and no rest rule closes
        T_G. A reset during the count would ground E1 against the charged dummy.
@@ -220,7 +230,7 @@ Findings 19 to 27 came from the two readings; some were worked with short ngspic
        direction that the charge budget does not carry.
      - degrades the main margin
      - Measured rather than estimated: the overlaps last the sense latency, tens of ns.
-     - pulse_rc q1_nc at every corner (RESULT_23)
+     - pulse_rc q1_nc 110.8 to 112.3 nC over the corners; main met at 1.76% at worst
    * - 24
      - The well sizes of the schematic (30 x 20 um in 36 x 26 um) and of the layout (deep n-wells of about
        21 x 17 um) disagreed.

@@ -52,56 +52,23 @@ e_high_v is negative wherever no terminal comes near HVDD, so the bench lists it
 
 ## Integration
 
-The bench uses Gear at the default truncation tolerance with a largest step of 50 ns (`.tran 10n TSTOP 2.6u 50n`). We checked it once at tt against the same case with a largest step of 1 ns over the whole run.
+The bench uses Gear at the default truncation tolerance, gmin at 1e-10 S and a largest step of 50 ns (`.tran 10n TSTOP 2.6u 50n`). Without the raised gmin, at steps of 5 to 50 ns, the register that holds the sampled STATE0 followed its input while CLK was high at the STATE edge into the interphase, and the logic aborted to rest (see "The STATE register flips on the edge into the interphase in the exits bench"); with 1 ns steps the walk was right. With gmin at 1e-10 S the walk is right at 50 ns.
 
-The case is RST_N low in PHASE2 after the handover with POL 0 (way 5). The 50 ns figures are from the first run of the whole set, the others from the logic as rebuilt after it.
+We checked the settings once at tt against the same case with a largest step of 1 ns over the whole run: RST_N low in PHASE2 after the handover with POL 0 (way 5), both on the design with the first of the high-side latch capacitors (`signoff sim signoff/stim.toml exits --corner tt --at pol=0 --at way=5`, with `--at maxstep=1e-9` for the second), extracted core.
 
-| Figure | 50 ns | 5 ns | 50 ns, Gear order 1 | 1 ns |
-|---|---|---|---|---|
-| handover | 0 | 0 | 1 | 1 |
-| e_low_v | -0.0190 | -0.0189 | -0.0184 | -0.0180 |
-| e_high_v | -0.0874 | -0.0899 | 0.0859 | 0.0940 |
-| lv_analog_max_v | 1.9597 | 1.9682 | 1.9578 | 2.0107 |
-| hv_vgs_analog_max_v | 5.0249 | 5.0957 | 5.0983 | 5.0955 |
-| hv_vds_analog_max_v | 9.5096 | 9.5070 | 9.5859 | 9.5940 |
-| fwd_analog_max_v | 0.1674 | 0.1683 | 0.1755 | 0.2110 |
+| Figure | 50 ns | 1 ns |
+|---|---|---|
+| handover | 1 | 1 |
+| charge_v (V) | 1.2315 | 1.2319 |
+| e_low_v (V) | -0.0179 | -0.0180 |
+| e_high_v (V) | 0.1127 | 0.1028 |
+| lv_analog_max_v (V) | 1.9336 | 1.9347 |
+| hv_vgs_analog_max_v (V) | 5.1348 | 5.1351 |
+| hv_vds_analog_max_v (V) | 9.6126 | 9.6028 |
+| fwd_analog_max_v (V) | 0.1947 | 0.1949 |
 
-The settings do not pass this check. At 50 ns and at 5 ns the register that holds the sampled STATE0 follows its input while CLK is high, at the STATE edge into the interphase, so the logic reads an illegal move and aborts to rest at 3.5 us (see "The STATE register flips on the edge into the interphase in the exits bench"). With 1 ns steps the walk is right, the comparator fires at 5.12 us and E1 reaches HVDD + 0.094 V in the handover. Gear of order 1 at 50 ns keeps the walk but lies 53 mV from the 1 ns run on lv_analog_max_v and 35 mV on fwd_analog_max_v. The 1 ns run took about 6 minutes of ngspice, against about 48 s for a 50 ns case.
+The two agree within 10 mV, the 50 ns run lying on the high side for e_high_v and hv_vds. The 1 ns run took about 6 minutes of ngspice, against about a minute for a 50 ns case.
 
-## Results at tt
+## Results
 
-The figures come from the schematic (`signoff sim signoff/stim.toml exits --corner tt --schematic -j 2`, Gear, 50 ns), on the logic before its latest rebuild. Because of the register flip above, every case left phase 1 for rest at the falling CLK edge at 3.5 us, so these rows judge exits from phase 1 only. The cases of the same phase at the exit then differ only in when the bench would have acted, which is why several rows repeat.
-
-| POL | way | e_low_v | e_high_v | lv_analog_max_v | hv_vgs_analog_max_v | hv_vds_analog_max_v | fwd_analog_max_v | lv_max_v | fwd_max_v | charge_v | handover |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1 | -0.019 | -0.087 | 1.960 | 5.025 | 9.510 | 0.167 | 2.220 | 0.439 | 1.178 | 0 |
-| 0 | 2 | -0.050 | -0.079 | 1.978 | 5.027 | 9.509 | 0.179 | 2.207 | 0.407 | 3.419 | 0 |
-| 0 | 3 | -0.051 | -0.062 | 1.951 | 5.031 | 9.508 | 0.168 | 2.213 | 0.431 | 3.409 | 0 |
-| 0 | 4 | -0.051 | -0.062 | 1.951 | 5.031 | 9.508 | 0.168 | 2.213 | 0.431 | 3.214 | 0 |
-| 0 | 5 | -0.019 | -0.087 | 1.960 | 5.025 | 9.510 | 0.167 | 2.220 | 0.439 | 1.178 | 0 |
-| 0 | 6 | -0.050 | -0.064 | 1.949 | 5.031 | 9.508 | 0.168 | 2.221 | 0.439 | 3.419 | 0 |
-| 0 | 7 | -0.051 | -0.062 | 1.951 | 5.031 | 9.508 | 0.168 | 2.213 | 0.431 | 3.409 | 0 |
-| 0 | 8 | -0.051 | -0.062 | 1.951 | 5.031 | 9.508 | 0.168 | 2.213 | 0.431 | 3.214 | 0 |
-| 0 | 9 | -0.019 | -0.087 | 1.960 | 5.025 | 9.510 | 0.167 | 2.220 | 0.439 | 1.178 | 0 |
-| 1 | 1 | -0.019 | -0.108 | 2.012 | 5.023 | 9.510 | 0.212 | 2.216 | 0.421 | 1.175 | 0 |
-| 1 | 2 | -0.050 | -0.127 | 1.946 | 5.031 | 9.509 | 0.166 | 2.197 | 0.397 | 3.422 | 0 |
-| 1 | 3 | -0.051 | -0.082 | 1.982 | 5.028 | 9.509 | 0.183 | 2.213 | 0.415 | 3.412 | 0 |
-| 1 | 4 | -0.051 | -0.082 | 1.982 | 5.028 | 9.509 | 0.183 | 2.213 | 0.415 | 3.217 | 0 |
-| 1 | 5 | -0.019 | -0.108 | 2.012 | 5.023 | 9.510 | 0.212 | 2.213 | 0.415 | 1.175 | 0 |
-| 1 | 6 | -0.050 | -0.082 | 1.975 | 5.028 | 9.509 | 0.175 | 2.219 | 0.420 | 3.422 | 0 |
-| 1 | 7 | -0.051 | -0.082 | 1.982 | 5.028 | 9.509 | 0.183 | 2.213 | 0.415 | 3.412 | 0 |
-| 1 | 8 | -0.051 | -0.082 | 1.982 | 5.028 | 9.509 | 0.183 | 2.213 | 0.415 | 3.217 | 0 |
-| 1 | 9 | -0.019 | -0.108 | 2.012 | 5.023 | 9.510 | 0.212 | 2.213 | 0.415 | 1.175 | 0 |
-
-exit_lv is missed by POL 1 in ways 1, 3, 4, 5, 7, 8 and 9 (at most 2.0117 V). The monitor names xchan.xhigh.xswh0.xlp2 (drain-source), a PMOS of SWH_R's ON latch, whose node LATCHP is kicked to 2.07 V, above LVDD, as SWH_R opens at 3.503 us. The 1 ns run shows the same on SWH1 with POL 0 (2.0107 V). Every other row is met at tt. Up to 0.45 V of forward bias is held inside the kit cells of the logic (fwd_max_v), which these rows do not judge.
-
-## Results at ff_hot
-
-Way 5 (RST_N in PHASE2 after the handover), the longest cases, at ff_hot with the same settings. The walk was right and the handover came before the exit.
-
-| POL | e_low_v | e_high_v | lv_analog_max_v | hv_vgs_analog_max_v | hv_vds_analog_max_v | fwd_analog_max_v | handover |
-|---|---|---|---|---|---|---|---|
-| 0 | -0.019 | 0.124 | 2.159 | 5.156 | 10.124 | 0.179 | 1 |
-| 1 | -0.019 | 0.123 | 2.131 | 5.146 | 10.122 | 0.162 | 1 |
-
-exit_lv is missed at ff_hot on the comparator's xchan.xcomp.xnand_n1 (drain-source). Both runs took 2 min 54 s together, one after the other.
+The README's table holds each row's worst case at every corner, from the last `signoff run`. RESULTS_EXITS

@@ -13,6 +13,7 @@ stim_core holds stim_dac, stim_cascode and stim_lowside as drawn by layout/stim_
 | IBC | comparator bias out |
 | G0, G1, D0, D1 | switch controls, LVDD logic |
 | GON0, GON1 | ground-switch gate sense |
+| BODY0, BODY1 | the isolated p-wells of SWD0 and SWD1, for the deep n-well junctions one level up |
 | VHL, LVDD, GND | gate rail, core supply, ground |
 
 ## Floorplan
@@ -56,6 +57,12 @@ The schematic gives 0.02% at tt (`signoff sim signoff/core.toml core --corner tt
 
 DRC passes (KLayout deck and Magic's full rules, antennas not run). LVS matches every transistor, size and port, but Magic extracts no deep n-well junction, so the four junction instances of stim_lowside (XDNW0, XDNW1, XSUB0, XSUB1) stand in the schematic only and the item stays open in signoff/pending.
 
+## Extraction for simulation
+
+The channel's benches and the core row simulate the project's own extraction, build/layout/stim_core.spice, which `make layout` writes: Magic extracts the flattened GDS with capacitance only (layout/extract.tcl) and merges parallel fingers, and tools/merged_fingers.py folds each merged device's multiplier into its width and finger count (w=10 M=40 becomes w=400 nf=40), so that the kit's mismatch sees a unit's whole area and the junction areas, which Magic gives to one device of each net, are counted once. signoff checks that it matches the schematic and holds at least half of Magic's capacitance. Magic's own flat netlist holds 3,076 transistors; the merged one holds 129, and pulse_r at tt took 580 s on the first against a few minutes on the second.
+
+The deep n-well junctions are not extracted. BODY0 and BODY1, the SWD p-wells, are ports, and the junctions stand one level up, in stim_channel, with the drawn sizes (deep n-wells of 20.7 x 16.5 um).
+
 ## Planted fault
 
-tests/faults/core_short_trunks.patch stops the trunk loop one column short, so four units lose DX and full scale falls to 11 of 15 units. The core_full_scale row must catch it.
+tests/faults/core_short_trunks.patch stops the trunk loop one column short, so four units lose DX and full scale falls to 11 of 15 units. LVS of the core must catch it. The core row simulates the project's own extraction (below), which `make layout` rebuilds from the patched layout, and signoff refuses a netlist that no longer matches the schematic, so the row gives no value rather than a failing one.

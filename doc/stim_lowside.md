@@ -4,7 +4,7 @@
 
 stim_lowside holds the two ground switches SWG0 and SWG1 (electrode to ground) and the two DAC-side switches SWD0 and SWD1 (electrode to DT), all nfet_g5v0d10v5. Each gate is driven between ground and VHL by its own driver: an LVDD inverter, a cross-coupled shifter to VHL whose pull-downs see only LVDD, and two 5 V inverters for the large gate. VHL is at most 5.0 V, so no gate-source exceeds the rating.
 
-SWD saturates whenever its electrode is far above DT, with up to 7 V across it, and the kit model then drives 10 to 40% of the drain current into the body by impact ionisation. Each SWD therefore sits in its own isolated p-well. A well switch ties the well to DX while the SWD is on, so that current returns to the DAC, and another ties it to ground while the SWD is off, because the electrode can then sit below DT. doc/failures/stim_lowside-impact-ionisation.md has the case that showed it.
+SWD saturates whenever its electrode is far above DT, with up to 7 V across it, and the kit model then drives 10 to 40% of the drain current into the body by impact ionisation. Each SWD therefore sits in its own isolated p-well. A well switch ties the well to DX while the SWD is on, so that current returns to the DAC, and another ties it to ground while the SWD is off, because the electrode can then sit below DT. doc/failures/stim_lowside-impact-ionisation.md has the case that showed it. Each p-well lies in a deep n-well tied to LVDD. The p-wells are ports (BODY0, BODY1), because Magic extracts no deep n-well junction: the junctions stand in stim_channel, so that the drawn core matches its schematic.
 
 GON0 and GON1 report each ground switch's gate in LVDD logic. A 5 V inverter from LVDD, with its gate on the switch's gate, trips near 1 V and an LVDD inverter restores the level. The logic closes the return side's ground switch only once the active side's reports on.
 
@@ -12,7 +12,7 @@ stim_cascode is one nfet_g5v0d10v5 from DT to DX with its gate at LVDD. It holds
 
 ## Ports
 
-`.subckt stim_lowside E0 E1 DT DX G0 G1 D0 D1 GON0 GON1 VHL LVDD GND`
+`.subckt stim_lowside E0 E1 DT DX G0 G1 D0 D1 GON0 GON1 BODY0 BODY1 VHL LVDD GND`
 
 | Port | Dir | Function |
 |---|---|---|
@@ -21,6 +21,7 @@ stim_cascode is one nfet_g5v0d10v5 from DT to DX with its gate at LVDD. It holds
 | DX | in | the DAC's node, where the SWD wells return their current |
 | G0, G1, D0, D1 | in | LVDD logic, high closes SWG0, SWG1, SWD0, SWD1 |
 | GON0, GON1 | out | LVDD logic, high while SWG0, SWG1 has its gate above about 1 V |
+| BODY0, BODY1 | io | the isolated p-wells of SWD0 and SWD1, at DX while the switch is on and at ground while it is off; only the deep n-well junctions connect here |
 | VHL | supply | gate rail, HVDD - 5 V |
 | LVDD, GND | supply | core supply and ground |
 

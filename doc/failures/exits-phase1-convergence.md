@@ -13,3 +13,7 @@ the case itself once it started at 1.32 V, with everything else unchanged up to 
 Fix: none in the bench beyond the 1.32 V start; the convergence depends on 10 mV of electrode voltage, so a
 case that stalls at another corner is this failure and not a slow exit. The channel benches that pass through
 phase 1 with E_A between 6 and 8 V (pulse_rc) may meet it too.
+
+Later: channel runs stopped with the same message on the LVDD current when the deep n-well junctions carried the
+combined library's series resistor ("Channel runs stalled on the deep n-well junctions"), which this bench had
+at the time. That is the likely cause; the 1.32 V start was not changed back to check it.

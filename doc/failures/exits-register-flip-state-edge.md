@@ -11,5 +11,6 @@ The logic then saw STATE go from 00 to INTERPHASE, an illegal move, and aborted 
 register held until the falling edge. Backward Euler (Gear with maxord=1) at 50 ns also held it, but moved the
 monitor's figures by up to 53 mV from the 1 ns run.
 
-Fix: none yet. No setting with the default truncation tolerance and a largest step of 5 ns or more reproduced the
-1 ns run, and 1 ns costs about 6 minutes a case. The figures of the 50 ns runs at tt judge exits from phase 1 only.
+Fix: the bench runs with gmin at 1e-10 S (`.option method=gear gmin=1e-10`), as the pulse benches do after the
+same kind of flip at ff_hot ("Registers of the logic flipped on long time steps"). The walk of way 5 with POL 0 at
+tt is then right at 50 ns steps, and its figures lie within 10 mV of the 1 ns run (exits.md, Integration).
