@@ -227,20 +227,26 @@ proc tie_dummy {xc nf yc} {
     mcon [expr {$xc - $ring}] $yg
 }
 
+# Contacts of a stacked pair's source and drain columns: even columns join the outer
+# rails, odd ones the middle node.
+proc column_contacts {x0 fingers} {
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {$x0 + 0.79 * $i}]
+        if {$i % 2 == 0} {
+            via1 $x -8.285 1.8
+            via1 $x 3.285 1.8
+        } else {
+            via1 $x -3.285 1.8
+            via1 $x 8.285 1.8
+        }
+    }
+}
+
 load dac_unit
 place $unit_dev 0 -$ring_y
 place $unit_dev 0 $ring_y
 gate_bars -15.635 15.635
-for {set i 0} {$i <= 40} {incr i} {
-    set x [unit_column $i]
-    if {$i % 2 == 0} {
-        via1 $x -8.285 1.8
-        via1 $x 3.285 1.8
-    } else {
-        via1 $x -3.285 1.8
-        via1 $x 8.285 1.8
-    }
-}
+column_contacts -15.8 40
 rect m2 -15.93 -9.285 15.93 -7.285
 rect m2 -15.93 -4.285 15.93 4.285
 rect m2 -15.93 7.285 15.93 9.285
@@ -266,16 +272,7 @@ foreach y [list -$ring_y $ring_y] {
     tie_dummy $dummy_x 14 $y
 }
 gate_bars -2.995 2.995
-for {set i 0} {$i <= 8} {incr i} {
-    set x [expr {-3.16 + 0.79 * $i}]
-    if {$i % 2 == 0} {
-        via1 $x -8.285 1.8
-        via1 $x 3.285 1.8
-    } else {
-        via1 $x -3.285 1.8
-        via1 $x 8.285 1.8
-    }
-}
+column_contacts -3.16 8
 rect m2 -3.455 -9.285 11 -7.285
 rect m2 -3.455 -4.285 3.455 4.285
 rect m2 -3.455 7.285 3.455 9.285
