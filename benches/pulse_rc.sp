@@ -98,6 +98,7 @@ meas tran stimulus avg sense_negative from=$&overhead_start to=$&overhead_end
 let overhead_ua = (supply - stimulus)*1e6
 
 print q1_nc q2_nc q_err_pct net_q_pct overhead_ua rest_open_ns
+rusage time
 write pulse_rc.raw
 .endc
 

@@ -37,6 +37,13 @@ def test_single_device_unchanged():
     assert folded["X3"] == {"ad": "0.29", "pd": "2.58", "as": "0.29", "ps": "2.58", "w": "1", "l": "0.15"}
 
 
+def test_capacitor_order_does_not_matter():
+    first = merged_fingers.fold_netlist(open(os.path.join(CASES, "merged_unit.spice")).read())
+    second = merged_fingers.fold_netlist(open(os.path.join(CASES, "merged_capacitors_reversed.spice")).read())
+    assert first.split("\n")[1:] == second.split("\n")[1:]
+    assert "C0 DX GND 1.5e-15" in first and "C1 DX inner 4e-16" in first
+
+
 def test_suffixed_width():
     assert "w=4e-06 nf=4" in merged_fingers.fold("X1 d g s b nfet w=1u l=0.5 M=4")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Folds the multiplier of merged devices in a Magic netlist into their width and finger count."""
+"""Folds the multiplier of merged devices in a Magic netlist into their width and finger count, and sorts its capacitors."""
 
 import argparse
 import re
@@ -46,11 +46,29 @@ def fold(line):
     return " ".join(folded)
 
 
+def sorted_capacitors(lines):
+    """Magic writes the capacitors in an order that changes from one extraction to the next, and ngspice's
+    solution of a marginal latch depends on the element order, so they are sorted and renumbered."""
+    capacitors = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 4:
+            raise NetlistError(f"capacitor {words[0]} has no value")
+        first, second = sorted(words[1:3])
+        capacitors.append((first, second, number(words[3]), " ".join(words[4:])))
+    capacitors.sort()
+    return [f"C{index} {first} {second} {value:.6g}" + (f" {rest}" if rest else "")
+            for index, (first, second, value, rest) in enumerate(capacitors)]
+
+
 def fold_netlist(text):
     logical = text.replace("\n+", " ").splitlines()
     if not any(line.lower().startswith(".subckt") for line in logical):
         raise NetlistError("the netlist holds no subcircuit")
-    return "\n".join(fold(line) if line[:1] in "xX" else line for line in logical) + "\n"
+    capacitors = [line for line in logical if line.startswith(("c", "C"))]
+    others = [fold(line) if line.startswith(("x", "X")) else line for line in logical if not line.startswith(("c", "C"))]
+    ends = next((index for index, line in enumerate(others) if line.lower().startswith(".ends")), len(others))
+    return "\n".join(others[:ends] + sorted_capacitors(capacitors) + others[ends:]) + "\n"
 
 
 def main(argv=None):

@@ -5,4 +5,5 @@ X2 DX cascode inner GND sky130_fd_pr__nfet_01v8 ad=870 pd=6.174k as=118.9 ps=843
 + w=10 l=0.5 M=40
 X3 small bias GND GND sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
 C1 DX GND 1.5f
+C2 DX inner 0.4f
 .ends
