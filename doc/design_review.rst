@@ -125,7 +125,7 @@ by the comparator). Findings 11 to 18 came from it.
        that the second reading found at the start of phase 1 and at the entry into the interphase are closed
        as finding 19 describes.
      - exits rows at every corner, POL 0 and 1 (exists): exit_low at least -0.063 V and exit_junction at most
-       0.281 V over the 72 cases
+       0.281 V over the 72 cases (fresh-clone CI run)
    * - 12
      - DX floated after every pulse and settled near -0.2 V, which put 2.00 V (tt) and 2.17 V (ff_hot) on the
        comparator's DX input device.
@@ -140,7 +140,7 @@ by the comparator). Findings 11 to 18 came from it.
      - Every kit cell of the logic is listed in signoff/stim.toml with parasitics = "c", so it is simulated
        from the kit's own layout, extracted. The monitor prints the channel's own devices apart from the kit
        cells, and the project's rows hold the channel's own to the same ratings.
-     - pulse_rc at every corner (exists): kit cells 2.03 to 2.58 V and 0.38 to 0.52 V, missed and pending with
+     - pulse_rc at every corner (exists): kit cells 2.03 to 2.41 V and 0.38 to 0.52 V, missed and pending with
        their first attempt (doc/failures/kit-cells-rating.md); channel_hv_vgs, channel_hv_vds and
        channel_junction met
    * - 14

@@ -79,4 +79,8 @@ Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence
 
 ## Results and simulation cost
 
-The README's table holds every row's figure at each corner, from one `signoff run` in a fresh clone. The pulse_rc run at tt took 39 minutes of wall time in one ngspice thread (20:43 to 21:22 by its files), while eight runs shared eight cores. About 25,000 time points cover its 421 us, with Gear integration and trtol=1. The whole spec check took 2,401 s on eight cores.
+The README's table holds every row's figure at each corner, from `signoff run` on both configurations in a fresh clone through .ci/run, with the core extracted. That CI run took 2,375 s on eight cores, and its longest single simulation was pulse_rc at ff_hot (1,464 s of ngspice).
+
+The channel benches use Gear integration at the default truncation tolerance, gmin at 1e-10 S and a largest step of 100 ns (50 ns in exits). Longer steps, or gmin at its default, let latches of the extracted kit cells flip with no clock edge (doc/failures, "Registers of the logic flipped on long time steps"). The outcome also depended on the order of the extracted core's elements, so the extraction sorts its capacitors and every extraction gives the same netlist. The compressed pulse (6.6 nF, 20 us phases, tt, schematic core) with forced 1 ns steps around the handover gave the same phase charges within 0.005% and the same firing voltage within 0.2 mV as Gear with 200 ns steps and the default gmin. The settings in use were not compared with forced steps on the whole pulse.
+
+The stim run takes about 250 CPU-minutes. pulse_rc alone takes 18 to 26 minutes a corner on a full machine, and the 72 exits cases about 70 CPU-minutes. A 2-core machine would need about 2 h 10 min for `make test`, more than CI's 120 minutes. The exits cases at the corners, or the phase-1 part of each, are the first to trim there.

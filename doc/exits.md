@@ -71,4 +71,4 @@ The two agree within 10 mV, the 50 ns run lying on the high side for e_high_v an
 
 ## Results
 
-The README's table holds each row's worst case at every corner, from the last `signoff run`. RESULTS_EXITS
+The README's table holds each row's spread over the 18 cases at every corner, from the fresh-clone CI run named there (extracted core). Every case reached its phase, and the handover came before the exit in the cases after it. exit_lv is missed at ff_hot only (2.01 to 2.04 V on comparator devices, with LVDD at 1.98 V) and stands in signoff/pending; every other exit row is met at every corner.
