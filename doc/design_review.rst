@@ -165,8 +165,8 @@ by the comparator). Findings 11 to 18 came from it.
      - breaks fire, recover and junction at ff_hot
      - Kit cells from their extracted layout (finding 13), and a pulse_rc figure for the time both ground
        switches are open at rest.
-     - pulse_rc rest_grounded (exists): 0 ns at every corner; fire 0.137 to 0.181 V and recover 0.084 to 0.251
-       us, ff_hot included
+     - pulse_rc rest_grounded (exists): 0 ns at every corner; fire 0.145 to 0.181 V and recover 0.069 to 0.211
+       us, ff_hot included (fresh-clone CI run)
    * - 18
      - Each phase 1 started with both terminals floating for 500 ns, kicked to -0.2 V by the ground
        switches' gate edges.
