@@ -4,10 +4,11 @@ LIBERTY  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 CORES    ?= $(shell nproc)
 BUILD    := build
+RTL      := rtl/stim_ctrl.sv rtl/stim_test.sv rtl/stim_logic.sv
 PULSE_MINUTES := 15 to 25
 export TMPDIR := /tmp
 
-.PHONY: all logic pulse test tools-test signoff resets crossed clean layout
+.PHONY: all logic pulse test tools-test signoff resets crossed clean layout flow sweep
 
 all: logic
 
@@ -32,22 +33,57 @@ $(BUILD)/layout/stim_core.spice: $(BUILD)/layout/stim_core.gds layout/extract.tc
 	$(PYTHON) tools/merged_fingers.py $(BUILD)/layout/extract/stim_core.spice $@
 
 # LOGIC
-logic: $(BUILD)/logic/stim_ctrl.spice
+logic: $(BUILD)/logic/stim_logic.spice $(BUILD)/logic/stim_logic_pulse.spice
 
-$(BUILD)/logic/stim_ctrl.json: rtl/stim_ctrl.sv
+$(BUILD)/logic/stim_logic.json: $(RTL)
 	mkdir -p $(BUILD)/logic
-	yosys -q -l $(BUILD)/logic/synth.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $<; synth -top stim_ctrl -flatten; \
+	yosys -q -l $(BUILD)/logic/synth.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $(RTL); synth -top stim_logic -flatten; \
 	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *clkinv*; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  opt_clean; check -assert; tee -o $(BUILD)/logic/stat.txt stat; write_json $@"
+	  delete t:\$$scopeinfo; opt_clean; check -assert; tee -o $(BUILD)/logic/stat.txt stat; write_json $@"
 
-$(BUILD)/logic/stim_ctrl.spice: $(BUILD)/logic/stim_ctrl.json tools/gate_netlist.py signoff/stim.toml
+$(BUILD)/logic/stim_logic.spice: $(BUILD)/logic/stim_logic.json tools/gate_netlist.py signoff/stim.toml
 	@for cell in $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $(BUILD)/logic/stat.txt | sort -u); do \
 	  grep -A1 "^name = \"$$cell\"" signoff/stim.toml | grep -q '^parasitics = "c"' || \
-	    { echo "signoff/stim.toml has no extracted entry for $$cell"; exit 1; }; \
+	    { echo "signoff/stim.toml has no extracted entry for $$cell (tools/kit_cells.py)"; exit 1; }; \
+	  test $$(grep -o "\"$$cell\"" signoff/stim.toml | wc -l) -eq 3 || \
+	    { echo "the model and testmode benches of signoff/stim.toml do not both list $$cell"; exit 1; }; \
 	done
-	$(PYTHON) tools/gate_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --top stim_ctrl --liberty $(LIBERTY)
+	$(PYTHON) tools/gate_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --top stim_logic --liberty $(LIBERTY)
+
+# The pulse benches drive TEST, TCLK and SCAN_EN low, which holds the test sequencer in reset. They simulate the
+# logic synthesised with those pins tied low (68 cells against about 195), proven equal to the whole netlist
+# under the same ties: the whole netlist made every channel run two and a half times slower.
+$(BUILD)/logic/stim_logic_pulse.json: $(RTL) benches/stim_logic_pulse.sv
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/synth_pulse.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $(RTL) benches/stim_logic_pulse.sv; \
+	  synth -top stim_logic_pulse -flatten; \
+	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
+	  abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *clkinv*; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  delete t:\$$scopeinfo; opt_clean; check -assert; rename stim_logic_pulse stim_logic; \
+	  tee -o $(BUILD)/logic/stat_pulse.txt stat; write_json $@; write_verilog -noattr $(BUILD)/logic/stim_logic_pulse.v"
+
+$(BUILD)/logic/stim_logic_pulse.spice: $(BUILD)/logic/stim_logic_pulse.json $(BUILD)/logic/stim_logic.json tools/gate_netlist.py \
+  flow/pulse_equivalence.tcl benches/stim_logic_pulse.sv signoff/stim.toml
+	yosys -q -p "read_json $(BUILD)/logic/stim_logic.json; write_verilog -noattr $(BUILD)/logic/stim_logic.v"
+	GOLD=$(BUILD)/logic/stim_logic.v GATE=$(BUILD)/logic/stim_logic_pulse.v TIES=benches/stim_logic_pulse.sv \
+	  TYPICAL_LIB=$(LIBERTY) STATUS=$(BUILD)/logic/pulse_equivalence.txt \
+	  yosys -q -l $(BUILD)/logic/pulse_equivalence.log -c flow/pulse_equivalence.tcl > /dev/null
+	grep -q "Found [1-9][0-9]* \$$equiv cells" $(BUILD)/logic/pulse_equivalence.txt
+	grep -q "are proven and 0 are unproven" $(BUILD)/logic/pulse_equivalence.txt || \
+	  { echo "the pulse netlist is not proven equal to the whole one"; exit 1; }
+	@for cell in $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $(BUILD)/logic/stat_pulse.txt | sort -u); do \
+	  grep -A1 "^name = \"$$cell\"" signoff/stim.toml | grep -q '^parasitics = "c"' || \
+	    { echo "signoff/stim.toml has no extracted entry for $$cell (tools/kit_cells.py)"; exit 1; }; \
+	done
+	$(PYTHON) tools/gate_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --top stim_logic --liberty $(LIBERTY)
+
+# LOGIC IN THE KIT'S STOCK OPENROAD FLOW: routed in build/flow, timed at the slow and fast corners, proven
+# equivalent to the netlist above
+flow: logic
+	bash flow/run.sh
 
 # CHECKS
 tools-test:
@@ -77,6 +113,15 @@ pulse: logic
 # RESETS WITH THE CLOCK STOPPED: phase 1, interphase, phase 2 before and after the handover
 resets: logic
 	signoff sim signoff/stim.toml reset --corner tt --at treset=60.3e-6,115.3e-6,140.3e-6,185.3e-6 -j $(CORES) --out $(BUILD)/resets
+
+# ELECTRODE SWEEP ON THE MODEL, from the block runs of the model bench at tt; two cases also on transistors
+# The table, failures included, is kept in doc/electrode_sweep.md. About 40 minutes.
+sweep: logic layout
+	rm -rf $(BUILD)/sweep
+	-signoff sim signoff/stim.toml model --corner tt --out $(BUILD)/sweep/bench
+	test -s $(BUILD)/sweep/bench/spec/model/tt/model_parameters.txt
+	$(PYTHON) model/sweep.py $(BUILD)/sweep/bench/spec/model/tt --corner tt --out doc/electrode_sweep.md \
+	  --work $(BUILD)/sweep/runs --jobs $(CORES)
 
 # BLOCK BENCHES AT THE CROSSED CORNERS, from the schematic
 crossed:

@@ -37,7 +37,7 @@ XPIBC ibc ibc lvdd lvdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=4 ad=6.96 as=6.96 
 VSENSE hvdd load 0
 RLOAD load e0 6.2k
 
-XCORE e0 e1 dx iref b0 b1 b2 b3 en ibc g0 g1 d0 d1 gon0 gon1 body0 body1 vhl lvdd 0 stim_core
+XCORE e0 e1 dt dx iref b0 b1 b2 b3 en ibc g0 g1 d0 d1 gon0 gon1 body0 body1 vhl lvdd 0 stim_core
 
 .tran 20n 12u 0 100n
 .meas tran i_avg avg i(vsense) from=8u to=12u

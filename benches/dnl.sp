@@ -42,7 +42,7 @@ VSENSE e1 load 0
 RLOAD load e0 1k
 
 * DAC path
-XCORE e0 e1 dx iref b0 b1 b2 b3 en ibc g0 g1 d0 d1 gon0 gon1 body0 body1 vhl lvdd 0 stim_core
+XCORE e0 e1 dt dx iref b0 b1 b2 b3 en ibc g0 g1 d0 d1 gon0 gon1 body0 body1 vhl lvdd 0 stim_core
 XHIGH e0 e1 h0 h1 on0 on1 hvdd vhl lvdd 0 stim_highside
 XCOMP dx ibc en cmp lvdd 0 stim_comp
 

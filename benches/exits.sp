@@ -1,6 +1,8 @@
 Whole channel: one way into rest from a charged 1 kOhm + 33 nF electrode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
+* the logic with TEST, TCLK and SCAN_EN tied low, as driven here (Makefile, proven equal to the whole netlist)
+.include ../build/logic/stim_logic_pulse.spice
 .param vdd=1.8 hvdd=9.5
 
 * case
@@ -65,13 +67,17 @@ RC0 code_source code0 1k
 RC1 code_source code1 1k
 RC2 code_source code2 1k
 RC3 code_source code3 1k
+VTEST test_source 0 0
+RTEST test_source test 1k
+RTCLK test_source tclk 1k
+RSCAN test_source scan_en 1k
 
 * electrode, charged with the return side higher
 RELEC e0 middle 1k
 CELEC middle e1 33n
 .ic v(middle)={(2*pol - 1)*vstart}
 
-XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 stim_channel
+XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 test tclk scan_en scan_out stim_channel
 
 .csparam texitc={texit} hvddc={hvdd} vddc={vdd} polc={pol}
 

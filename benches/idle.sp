@@ -1,6 +1,7 @@
 Whole channel at rest: supplies ramped from zero, clock stopped
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
+.include ../build/logic/stim_logic.spice
 .param vdd=1.8 hvdd=9.5
 
 * supplies ramp up together over 10 us, the order that stim_highside allows
@@ -29,12 +30,15 @@ RC0 low code0 1k
 RC1 low code1 1k
 RC2 low code2 1k
 RC3 low code3 1k
+RTEST low test 1k
+RTCLK low tclk 1k
+RSCAN low scan_en 1k
 
 * electrode
 RELEC e0 middle 1k
 CELEC middle e1 33n
 
-XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 stim_channel
+XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 test tclk scan_en scan_out stim_channel
 
 .tran 100n 300u
 

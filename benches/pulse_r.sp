@@ -1,6 +1,8 @@
 Whole channel: full scale into 6.2 kOhm with 10 us phases
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
+* the logic with TEST, TCLK and SCAN_EN tied low, as driven here (Makefile, proven equal to the whole netlist)
+.include ../build/logic/stim_logic_pulse.spice
 .param vdd=1.8 hvdd=9.0
 
 * pulse timing: STATE moves 50 ns after a rising edge of CLK
@@ -36,12 +38,16 @@ RC0 code_source code0 1k
 RC1 code_source code1 1k
 RC2 code_source code2 1k
 RC3 code_source code3 1k
+VTEST test_source 0 0
+RTEST test_source test 1k
+RTCLK test_source tclk 1k
+RSCAN test_source scan_en 1k
 
 * load
 VSENSE e0 load 0
 RLOAD load e1 6.2k
 
-XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 stim_channel
+XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 test tclk scan_en scan_out stim_channel
 
 * Gear integration and step limits, as in pulse_rc
 .option method=gear gmin=1e-10

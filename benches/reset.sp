@@ -1,6 +1,8 @@
 Whole channel: reset with the clock stopped in the middle of a full-scale pulse on 1 kOhm + 33 nF
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
+* the logic with TEST, TCLK and SCAN_EN tied low, as driven here (Makefile, proven equal to the whole netlist)
+.include ../build/logic/stim_logic_pulse.spice
 .param vdd=1.8 hvdd=9.5
 
 * pulse timing: STATE moves 50 ns after a rising edge of CLK
@@ -40,13 +42,17 @@ RC0 code_source code0 1k
 RC1 code_source code1 1k
 RC2 code_source code2 1k
 RC3 code_source code3 1k
+VTEST test_source 0 0
+RTEST test_source test 1k
+RTCLK test_source tclk 1k
+RSCAN test_source scan_en 1k
 
 * electrode
 VSENSE e0 electrode 0
 RELEC electrode middle 1k
 CELEC middle e1 33n
 
-XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 stim_channel
+XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 test tclk scan_en scan_out stim_channel
 
 * Gear integration and step limits, as in pulse_rc
 .option method=gear gmin=1e-10

@@ -1,17 +1,18 @@
 .include stim_core.spice
 .include stim_highside.spice
 .include stim_comp.spice
-.include ../build/logic/stim_ctrl.spice
+.include stim_dummy.spice
 
-.subckt stim_channel E0 E1 HVDD VHL LVDD GND IREF CLK RST_N STATE0 STATE1 POL CODE0 CODE1 CODE2 CODE3
+.subckt stim_channel E0 E1 HVDD VHL LVDD GND IREF CLK RST_N STATE0 STATE1 POL CODE0 CODE1 CODE2 CODE3 TEST TCLK SCAN_EN SCAN_OUT
 
 * logic
-XCTRL CLK RST_N STATE0 STATE1 POL CODE0 CODE1 CODE2 CODE3 CMP ON0 ON1 GON0 GON1 H0 H1 G0 G1 D0 D1 B0 B1 B2 B3 EN LVDD GND stim_ctrl
+XLOGIC CLK RST_N STATE0 STATE1 POL CODE0 CODE1 CODE2 CODE3 TEST TCLK SCAN_EN SCAN_OUT CMP ON0 ON1 GON0 GON1 H0 H1 G0 G1 D0 D1 B0 B1 B2 B3 EN T_D T_G LVDD GND stim_logic
 
 * analog blocks
-XCORE E0 E1 DX IREF B0 B1 B2 B3 EN IBC G0 G1 D0 D1 GON0 GON1 BODY0 BODY1 VHL LVDD GND stim_core
+XCORE E0 E1 DT DX IREF B0 B1 B2 B3 EN IBC G0 G1 D0 D1 GON0 GON1 BODY0 BODY1 VHL LVDD GND stim_core
 XHIGH E0 E1 H0 H1 ON0 ON1 HVDD VHL LVDD GND stim_highside
 XCOMP DX IBC EN CMP LVDD GND stim_comp
+XDUMMY E1 TL DT T_D T_G VHL LVDD GND stim_dummy
 
 * deep n-well junctions of the core
 * Magic extracts none, so they stand here with the drawn sizes: deep n-wells of 20.7 x 16.5 um at LVDD, each holding
@@ -28,6 +29,8 @@ CWE1 E1 GND 250f
 * DX, IBC: short runs from the core to the comparator
 CWDX DX GND 20f
 CWIBC IBC GND 10f
+* DT: 50 um of wide metal from the core to the dummy's switch
+CWDT DT GND 10f
 * control nets: 100 um from the logic to each block at about 0.15 fF/um
 CWH0 H0 GND 15f
 CWH1 H1 GND 15f
@@ -45,5 +48,7 @@ CWON0 ON0 GND 15f
 CWON1 ON1 GND 15f
 CWGON0 GON0 GND 15f
 CWGON1 GON1 GND 15f
+CWT_D T_D GND 15f
+CWT_G T_G GND 15f
 
 .ends

@@ -181,7 +181,7 @@ Review of the changes of the second step
 The changes made for findings 11, 12, 14 and 18 (the DX clamp, the deep n-wells, the entries into rest and
 into phase 1) were described apart from the project and given to a fresh reader with the specification and
 the plan, before they were built. Its answers, with the drawn core's well ports, went to a second fresh reader.
-Findings 19 to 27 came from the two readings; some were worked with short ngspice runs of kit devices.
+Findings 19 to 24 came from the two readings; some were worked with short ngspice runs of kit devices.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,98 @@ Findings 19 to 27 came from the two readings; some were worked with short ngspic
      - none
      - The junctions take the drawn sizes: deep n-wells of 20.7 x 16.5 um (341 um2), p-wells of about 239 um2.
      - cells/stim_channel.spice
+
+Review of the production test
+-----------------------------
+
+The test sequence as first written (stim_test in stim_logic, the dummy grounded through T_G outside the test,
+T_G and SWG1 closed one count apart at the exit) was described apart from the project and given to a fresh
+reader with the specification and the plan. The reader worked the cases by hand and ran nothing. All four
+findings were fixed before the sequence was simulated on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - With TL grounded through a pulse, the dummy is a 20 kOhm + 20 pF load on E1. At the handover with
+       POL = 0, E1 steps from 0.2 V to HVDD and the dummy draws 0.42 to 0.47 mA through the electrode, with a
+       0.43 us time constant: the current returns within 10% only after 0.97 to 1.12 us.
+     - breaks recover
+     - T_G follows the pulse logic's rest: closed at rest, so the dummy is shorted and empty, and open from
+       the first edge of a pulse, so TL floats and follows E1.
+     - pulse_rc recover at every corner, POL 0
+   * - 26
+     - A reset or TEST falling late in the exit, once SWH1 reports off, found E1 at 9 V and TL floating
+       about 1.6 V. The rest rules then closed T_G and SWG1 at once, and SWG1 leading by a few ns pulls TL
+       towards -7.4 V through the charged dummy.
+     - breaks junction in test mode
+     - T_G closes one count into the exit, while SWH1 still holds E1 up; SWG1 closes only after 16 counts and
+       ON1 off. A reset at any step then finds TL already grounded or E1 still held.
+     - logic bench cases with RST_N and TEST falling in each step; testmode at every corner with TL's lowest
+       voltage printed
+   * - 27
+     - The sequencer started as soon as the senses read rest, so a test just after a pulse or a reset began
+       with the dummy still charged: TL was pushed to -4.3 V in the break step, and the count started from
+       3.2 V, about 18 counts, outside the window.
+     - blocks the test (a good part fails), breaks junction
+     - The sequencer waits for 64 counts (3.2 us, 8 time constants) of unbroken rest, with SWG1 and T_G
+       closed, before it opens SWG1.
+     - logic bench case of a test started at the end of a pulse
+   * - 28
+     - T_G's on-resistance had no budget; with TL grounded and E1 falling fast, up to 0.5 mA returns through
+       T_G and holds TL at -I x R.
+     - degrades the junction margin
+     - T_G of 10 um at Vgs 4 V: 211 Ohm at tt from the model's block run, against a budget of 300 Ohm at
+       ss_hot.
+     - the model's block runs print test_ground_r at each corner
+
+A later proposal, to close T_G at rest only once GON1 reports SWG1 on, so that a rest of one clock could not
+charge the dummy, went to another fresh reader with the specification and the plan. We did not build it. The
+logic bench showed finding 30 on the RTL before the reading came back, and the reader found the same fault by
+hand. The rule built stays as in finding 25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - Under the proposal, on 200 Ohm + 10 nF (beyond compliance) the closing short holds E1 near 0.9 V
+       through SWG1. T_G closing with GON1 charges the dummy to 0.65 V, and a pulse one clock later pulls TL
+       to -0.5 V at the handover.
+     - degrades a margin, off the locked electrode
+     - Close T_G only after 32 clocks of rest outside a test. Not built, because the rule built keeps T_G
+       closing at once on entering rest.
+     - signoff/pending, dummy_short_rest
+   * - 30
+     - Under the proposal, a test stopped by TEST or RST_N after the DAC has run leaves T_G open until GON1.
+       SWG1 then grounds E1 first, and the charged dummy pulls the floating TL towards -7 V.
+     - breaks junction in test mode
+     - Not built. The rule built closes T_G at once on entering rest, while SWH1 still holds E1 up.
+     - logic bench cases test_reset_* and test_low_* (TL at -1.9 V under the proposal, within limits under
+       the rule built)
+   * - 31
+     - With the rule built, a rest of one clock between pulses leaves the dummy partly charged from E1. The
+       next pulse pulls TL to -0.30 V in the model.
+     - degrades the junction margin on an abnormal STATE sequence
+     - Open. The reader proposed closing T_G only after 32 clocks of rest, and holding it closed through
+       every test exit.
+     - logic bench case glitch_phase1_rest, a listed miss; signoff/pending, dummy_short_rest
+   * - 32
+     - If the DX hold of finding 12 were active during the test's preset or the interphase, it would pull TL or
+       E_R to ground through T_D or SWD_R and the cascode. The comparator would then fire on arming.
+     - would block the test
+     - None needed. The DX clamp conducts only while EN is low, and EN is high in the preset, the count and
+       the interphase.
+     - testmode at every corner; pulse_rc fire
+

@@ -531,7 +531,7 @@ for {set c 1} {$c < 5} {incr c} {
 
 # PORTS
 set k 0
-foreach net {E0 E1 DX IREF B0 B1 B2 B3 EN IBC G0 G1 D0 D1 GON0 GON1 BODY0 BODY1 VHL LVDD GND} {
+foreach net {E0 E1 DT DX IREF B0 B1 B2 B3 EN IBC G0 G1 D0 D1 GON0 GON1 BODY0 BODY1 VHL LVDD GND} {
     if {[info exists spine_x($net)]} {
         set ys {}
         foreach channel $channel_of($net) { lappend ys $track_y($channel,$net) }

@@ -6,6 +6,7 @@ module stim_ctrl (
     input  logic [1:0] STATE,
     input  logic       POL,
     input  logic [3:0] CODE,
+    input  logic       TEST_ACTIVE,  // production test holds the switches
     input  logic       CMP,    // dropout comparator, asynchronous
     input  logic       ON0,    // SWH0 gate state
     input  logic       ON1,    // SWH1 gate state
@@ -18,7 +19,8 @@ module stim_ctrl (
     output logic       D0,
     output logic       D1,
     output logic [3:0] B,
-    output logic       EN
+    output logic       EN,
+    output logic       RESTING       // at rest, from the first step of any exit
 );
 
     localparam logic [1:0] REST       = 2'b00;
@@ -50,16 +52,17 @@ module stim_ctrl (
         end
 
     // Polarity and code hold through a reset while any switch reports on, so that the exit sequence still
-    // knows which electrode is which. They clear only with every switch reported off, as at power-up.
+    // knows which electrode is which. They clear only with every switch reported off, as at power-up, and
+    // during a production test, which drives E1 as the return whatever a pulse left here.
     logic released;
 
-    assign released = !RST_N && !ON0 && !ON1 && !GON0 && !GON1;
+    assign released = (!RST_N && !ON0 && !ON1 && !GON0 && !GON1) || TEST_ACTIVE;
 
     always_ff @(negedge CLK or posedge released)
         if (released) begin
             pol  <= 1'b0;
             code <= 4'b0000;
-        end else if (phase == REST && next_phase == PHASE1) begin
+        end else if (RST_N && phase == REST && next_phase == PHASE1) begin
             pol  <= POL;
             code <= CODE;
         end
@@ -139,5 +142,6 @@ module stim_ctrl (
     assign D1 = pol ? d_active : d_return;
     assign B  = dac_on ? code : 4'b0000;
     assign EN = bias_on;
+    assign RESTING = rest;
 
 endmodule

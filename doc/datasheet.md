@@ -13,11 +13,12 @@ Figures below are from ngspice runs of the channel with the core (stim_dac, stim
 | stim_lowside | cells/stim_lowside.spice | nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_01v8, pfet_01v8 | SWG0/1 to ground, SWD0/1 to DT in switched isolated wells, LVDD-to-VHL drivers, ground-switch gate sense GON0/1 |
 | stim_highside | cells/stim_highside.spice | pfet_g5v0d10v5, nfet_g5v0d10v5 | SWH0/1 to HVDD, HVDD/VHL latches, gate sense ON0/1 |
 | stim_comp | cells/stim_comp.spice | pfet_01v8, nfet_01v8, res_high_po | dropout comparator, VT = 2.5 uA x 51 kOhm at DX |
-| stim_ctrl | rtl/stim_ctrl.sv | sky130_fd_sc_hd (Yosys) | state decoding, break-before-make, handover latch, exit sequence |
+| stim_logic | rtl/stim_logic.sv, rtl/stim_ctrl.sv, rtl/stim_test.sv | sky130_fd_sc_hd (Yosys) | the pulse logic (state decoding, break-before-make, handover latch, exit sequence) and the production-test sequencer, which drives the switches while a test runs |
 | stim_core | cells/stim_core.spice, layout/stim_core.tcl | the three blocks above | the drawn core: common-centroid DAC array, mirrored switch pairs, split cascode, deep n-wells (stim_core.md) |
+| stim_dummy | cells/stim_dummy.spice | res_high_po, cap_mim_m3_1, nfet_g5v0d10v5, stim_lowside_driver | on-chip dummy electrode for the production test: 20 kOhm and 20 pF from E1, switched by T_D to DT and by T_G to ground (stim_dummy.md) |
 | stim_channel | cells/stim_channel.spice | | the top: core, high side, comparator, gate netlist, deep n-well junctions, wire estimates |
 
-The block notes (stim_dac.md, stim_comp.md, stim_highside.md, stim_lowside.md, stim_core.md) give each block's ports, sizes and block-bench figures.
+The block notes (stim_dac.md, stim_comp.md, stim_highside.md, stim_lowside.md, stim_core.md, stim_dummy.md) give each block's ports, sizes and block-bench figures.
 
 ## Pins
 
@@ -33,6 +34,10 @@ The block notes (stim_dac.md, stim_comp.md, stim_highside.md, stim_lowside.md, s
 | STATE[1:0] | in | LVDD | 00 rest, 01 phase 1, 10 interphase, 11 phase 2, changed just after a rising edge of CLK |
 | POL | in | LVDD | 0: E0 is the active electrode (DAC side in phase 1), 1: E1 |
 | CODE[3:0] | in | LVDD | amplitude, 75 uA a step, taken when STATE leaves rest |
+| TEST | in | LVDD | production test: high runs one first phase at code 1 into the dummy electrode (stim_dummy.md) |
+| TCLK | in | LVDD, 20 MHz | test clock; the test counts its periods |
+| SCAN_EN | in | LVDD | once the test is done, high shifts the result out on SCAN_OUT at each rising edge of TCLK |
+| SCAN_OUT | out | LVDD | the dropout flag, then the count from bit 6 down |
 
 ## Operation
 
@@ -57,6 +62,39 @@ The logic samples STATE on the falling edge of CLK. A switch that opens does so 
 - After a handover SWG_A closes at once and overlaps SWH_A while it opens, and the DAC and SWD_R stay on until ON_A reports SWH_A off. Stopping the DAC first would leave E_R at HVDD plus the electrode's residual voltage.
 - DX is held at ground by a 5 V clamp whenever the bias is off.
 - Each SWD sits in an isolated p-well that is tied to DX while the switch is on and to ground while it is off, over a deep n-well tied to LVDD. The switch carries up to 7 V in saturation, and its impact-ionisation current then returns to the DAC instead of the substrate, so the DAC alone sets the electrode current.
+
+## Production test
+
+With TEST high and TCLK at 20 MHz, the sequencer (rtl/stim_test.sv) runs one first phase at code 1 into the on-chip dummy electrode (stim_dummy.md), at HVDD 9.0 V, with no electrode on E0 and E1, STATE at rest and CLK stopped. It counts TCLK periods from the DAC turning on until the comparator fires.
+
+| Step | Counts | Switches | Leaves when |
+|---|---|---|---|
+| idle | 64 of unbroken rest | rest: SWG0, SWG1, T_G closed | the four senses have read rest for 64 counts, so the dummy is empty |
+| open | until GON1 | SWG0 closed, SWG1 and T_G open | GON1 reads off |
+| preset | 32 | SWG0, SWH1, T_D closed, bias and comparator on, DAC off | the dummy has followed E1 up and DX has settled above the threshold |
+| count | up to 127 | as the preset, DAC at code 1 | CMP, through a two-flop synchroniser, or a count of 127 |
+| exit | 16 and ON1 | SWH1, T_D, DAC and bias off at once; T_G closes one count in | SWH1 reports off after at least 16 counts |
+| done | | SWG0, SWG1 and T_G closed | TEST low |
+
+In done, SCAN_OUT shows the dropout flag. Each rising TCLK edge with SCAN_EN high then shifts the next bit out, the count from bit 6 down, so the tester reads SCAN_OUT at the falling edges: the flag before the first shift and then seven count bits. A test reaches done within about 260 TCLK periods (13 us) of TEST rising. RST_N or TEST falling at any step stops the test at once, and the pulse logic's rest rules then ground the electrode with E0 as the active side and T_G closed at once. The result is lost, so the scan must come before TEST falls.
+
+Outside the test, T_D is open and T_G follows the pulse logic: closed at rest and open from the first edge of a pulse, so that the dummy floats on E1 and draws no current through the electrode. A rest of one clock between pulses leaves the dummy partly charged (signoff/pending, dummy_short_rest).
+
+COUNT_WINDOW
+
+## Model
+
+model/stim_channel_model.sv is a real-number model of the analog blocks, with the series-RC electrode and the dummy, that runs around the RTL in Icarus (model.md). Its parameters come from block runs at each corner that the benches `model` and `testmode` make through the corner's netlists. The bench `model` compares the phase charges of one full-scale pulse on the model and on the whole channel, on an electrode scaled in time: 1 kOhm + 3.3 nF with 10 us phases gives the voltages of 1 kOhm + 33 nF with 100 us phases in a tenth of the time.
+
+![DAC current against the DAC-side terminal voltage](dac_corners.png)
+
+The plot is the DAC path's current at full scale against the DAC-side terminal voltage, SWD0 closed, from the model's block run (model/blocks/dac_path.sp) at each corner of the CI run, with the core extracted (tools/plot_dac.py). The current is within 2% of its final value above about 0.15 V, and the comparator fires with DX at its threshold, below the knee.
+
+Longer electrode sweeps run on the model: `make sweep` keeps its table, failures included, in electrode_sweep.md.
+
+## Logic
+
+The logic is stim_logic, synthesised by Yosys onto sky130_fd_sc_hd. The channel benches simulate its kit cells from the kit's own layout. The bench `logic` runs it in Icarus around the model (logic_bench.md), and the bench `flow` takes the same netlist through the kit's stock OpenROAD flow and proves the routed netlist equivalent to it (flow.md). RST_N releases the pulse registers with no synchroniser, so it must rise with CLK stopped or at least 100 ns away from a falling edge of CLK. The benches release it 0.5 us before a falling edge.
 
 ## Overstress monitor
 

@@ -1,12 +1,13 @@
 # stim_core: the drawn core
 
-stim_core holds stim_dac, stim_cascode and stim_lowside as drawn by layout/stim_core.tcl, one Magic Tcl script on the kit's device generators (`make layout` writes build/layout/stim_core.gds). Every transistor is a generated device with its own guard ring, and every wire is drawn by the script. The schematic is cells/stim_core.spice, and DT stays inside.
+stim_core holds stim_dac, stim_cascode and stim_lowside as drawn by layout/stim_core.tcl, one Magic Tcl script on the kit's device generators (`make layout` writes build/layout/stim_core.gds). Every transistor is a generated device with its own guard ring, and every wire is drawn by the script. The schematic is cells/stim_core.spice.
 
 ## Ports
 
 | Port | Function |
 |---|---|
 | E0, E1 | electrode terminals (drains of SWG and SWD) |
+| DT | the node between the SWD switches and the cascode, for the dummy electrode's switch T_D (stim_dummy.md); labelled on its metal-3 track in the upper channel |
 | DX | the DAC's node under the cascode |
 | IREF | reference current in |
 | B0 to B3, EN | DAC bits and enable, LVDD logic |
