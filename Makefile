@@ -54,15 +54,18 @@ $(BUILD)/logic/stim_logic.spice: $(BUILD)/logic/stim_logic.json tools/gate_netli
 
 # The pulse benches drive TEST, TCLK and SCAN_EN low, which holds the test sequencer in reset. They simulate the
 # logic synthesised with those pins tied low (68 cells against about 195), proven equal to the whole netlist
-# under the same ties: the whole netlist made every channel run two and a half times slower.
+# under the same ties: the whole netlist made every channel run two and a half times slower. Outputs that
+# would share one net (T_D and SCAN_OUT, both low) are split onto tie cells of their own: the gate-netlist writer
+# names a net once, and the other port would be left unconnected.
 $(BUILD)/logic/stim_logic_pulse.json: $(RTL) benches/stim_logic_pulse.sv
 	mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/synth_pulse.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $(RTL) benches/stim_logic_pulse.sv; \
 	  synth -top stim_logic_pulse -flatten; \
 	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *clkinv*; \
-	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  delete t:\$$scopeinfo; opt_clean; check -assert; rename stim_logic_pulse stim_logic; \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  delete t:\$$scopeinfo; opt_clean; splitnets -ports; opt_clean; \
+	  check -assert; rename stim_logic_pulse stim_logic; \
 	  tee -o $(BUILD)/logic/stat_pulse.txt stat; write_json $@; write_verilog -noattr $(BUILD)/logic/stim_logic_pulse.v"
 
 $(BUILD)/logic/stim_logic_pulse.spice: $(BUILD)/logic/stim_logic_pulse.json $(BUILD)/logic/stim_logic.json tools/gate_netlist.py \

@@ -81,7 +81,7 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .csparam texitc={texit} hvddc={hvdd} vddc={vdd} polc={pol}
 
-.option method=gear gmin=1e-10
+.option method=gear gmin=1e-10 reltol=1e-4
 .tran 10n {tstop} {tsave} {maxstep}
 
 .control

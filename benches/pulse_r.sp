@@ -50,7 +50,7 @@ RLOAD load e1 6.2k
 XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 test tclk scan_en scan_out stim_channel
 
 * Gear integration and step limits, as in pulse_rc
-.option method=gear gmin=1e-10
+.option method=gear gmin=1e-10 reltol=1e-4
 .tran 50n {tend} 0 100n
 
 * settled current of each phase

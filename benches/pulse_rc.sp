@@ -56,7 +56,9 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 * The default truncation tolerance matches forced 1 ns steps at the handover (doc/failures); trtol=1 costs 2.5 times
 * the iterations. Steps of up to 200 ns with gmin at its default let latches of the extracted kit cells flip with no
 * clock at ff_hot, so the step is held to 100 ns and gmin raised to 100 pS (about 0.5 uA over the whole channel).
-.option method=gear gmin=1e-10
+* At the default reltol a 1.4 ns step across the comparator's edge left the handover register unset at tt (the
+* model's transistor pulse, doc/failures), so reltol is held to 1e-4.
+.option method=gear gmin=1e-10 reltol=1e-4
 .tran 50n {tend} 0 100n
 
 .control

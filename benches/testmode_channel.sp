@@ -8,9 +8,11 @@ Whole channel: production test into the dummy electrode at code 1, result shifte
 .param hvdd_test=9.0
 
 * test timing: TCLK rises at ttclk + n x 50 ns and falls 25 ns later
-* SCAN_EN rises 10 ns after rising edge nscan and stays high for 8 rising edges. A 127-count run is done by about
-* 12.9 us (64 counts of settling, 32 of preset, 128, 16 and the synchronisers), and nscan puts the shift at 13.5 us.
-.param ttest=0.5u ttclk=0.55u period=50n nscan=259
+* SCAN_EN rises 10 ns after rising edge nscan and stays high for 8 rising edges. A test reaches DONE at about
+* 6.6 us + 50 ns x count (64 counts of settling, 32 of preset, 16 of exit and the synchronisers from TCLK at 0.55 us),
+* so the shift at 10.5 us reads any count up to about 75; a longer one reads as a wrong count and fails the row.
+* The run stops there to save time: the 127-count timeout is the logic bench's case.
+.param ttest=0.5u ttclk=0.55u period=50n nscan=199
 .param tscan={ttclk + nscan*period + 10n}
 .param tsample={ttclk + nscan*period + 26n}
 .param tend={tscan + 8*period + 90n}

@@ -15,6 +15,9 @@ yosys delete stim_logic
 yosys select -assert-none gold/t:sky130_fd_sc_hd__* gate/t:sky130_fd_sc_hd__* gold/t:stim_logic
 yosys rename -hide gold/a:cell_pin gate/a:cell_pin
 
+# The gate's buses are split into single-bit ports; split the gold's the same way.
+yosys splitnets -ports gold
+
 # The sequencer's registers sit in reset for good, so constant propagation removes them from the gold side.
 yosys clk2fflogic
 yosys opt -fast

@@ -28,6 +28,11 @@ def test_constant_fails(tmp_path):
     assert done.returncode != 0 and "constant" in done.stderr and not lines
 
 
+def test_ports_sharing_a_net_fail(tmp_path):
+    done, lines = run("gate_shared_port.json", tmp_path)
+    assert done.returncode != 0 and "OUT and COPY" in done.stderr and not lines
+
+
 def test_unknown_cell_fails(tmp_path):
     done, lines = run("gate_unknown_cell.json", tmp_path)
     assert done.returncode != 0 and "buf_8" in done.stderr and not lines

@@ -38,7 +38,10 @@ def bit_names(module):
         for index, bit in enumerate(bits):
             if isinstance(bit, str):
                 raise NetlistError(f"port {port} is tied to the constant {bit}; map constants to tie cells first")
-            names.setdefault(bit, port if len(bits) == 1 else f"{port}{index}")
+            name = port if len(bits) == 1 else f"{port}{index}"
+            if bit in names:
+                raise NetlistError(f"ports {names[bit]} and {name} share one net; give each a driver of its own")
+            names[bit] = name
     return names
 
 

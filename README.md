@@ -1,6 +1,6 @@
 # geode-stim
 
-One biphasic constant-current stimulator channel for an implantable neuromodulation chip, in SKY130. It drives one electrode pair, resistive or charge-storing, with up to 1.125 mA in 75 uA steps from a fixed HVDD of 9 to 10 V, and idles at a few nA. The channel is an electrode-invariant modified H-bridge: a 4-bit current DAC under a 5 V cascode, low-side ground and DAC switches, high-side switches with their own level shifters, and a continuous-time dropout comparator that hands the return from ground to HVDD during the balancing phase, so a charged double-layer capacitance never pushes a terminal above HVDD or below ground. The DAC, the cascode and the low-side switches are drawn as one common-centroid core and simulated after extraction.
+One biphasic constant-current stimulator channel for an implantable neuromodulation chip, in SKY130. It drives one electrode pair, resistive or charge-storing, with up to 1.125 mA in 75 uA steps from a fixed HVDD of 9 to 10 V, and idles at a few nA. The channel is an electrode-invariant modified H-bridge: a 4-bit current DAC under a 5 V cascode, low-side ground and DAC switches, high-side switches with their own level shifters, and a continuous-time dropout comparator that hands the return from ground to HVDD during the balancing phase, so a charged double-layer capacitance never pushes a terminal above HVDD or below ground. The DAC, the cascode and the low-side switches are drawn as one common-centroid core and simulated after extraction. For production test, a sequencer runs one first phase at code 1 into an on-chip dummy electrode and scans out the count to dropout. A real-number model of the channel, with its parameters from block runs at each corner, runs around the RTL for the logic's bench and for longer electrode sweeps.
 
 ```
  HVDD ───────────┬──────────────────────────────┬───────────
@@ -14,7 +14,10 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
         │                        DX ───────────────►│── stim_comp ──► CMP
         │                        │ 4-bit cascoded sink ◄── IREF        stim_dac
         └──────── stim_core, drawn (layout/stim_core.tcl) ───┘
- CLK RST_N STATE[1:0] POL CODE[3:0] ──► stim_ctrl (sky130_fd_sc_hd) ──► switch, DAC and comparator controls
+   E1 ── 20 kOhm ── 20 pF ── TL ──┬── T_D to DT                       stim_dummy (production test)
+                                  └── T_G to GND
+ CLK RST_N STATE[1:0] POL CODE[3:0] ──► stim_logic (sky130_fd_sc_hd): ──► switch, DAC and comparator controls
+ TEST TCLK SCAN_EN ──► SCAN_OUT           stim_ctrl, the pulse logic, and stim_test, the test sequencer
 ```
 
 ## Results

@@ -50,3 +50,14 @@ Typical figures (`signoff sim` of the bench `model` at tt, working tree of 2026-
 ## Agreement with transistors
 
 The bench `model` runs one full-scale pulse with POL 0 on both the model and the whole channel. The electrode is scaled in time, 1 kOhm + 3.3 nF with 10 us phases, a 1 us interphase and a 20 us closing short, which gives the voltages of 1 kOhm + 33 nF with 100 us phases in a tenth of the time. The clock stays at 1 MHz, so its fixed latencies are ten times larger in share, and the model carries them through the RTL. Phase 1's charge is counted from STATE's step into phase 1 until 0.7 us into the interphase, and phase 2's from there until the falling edge that returns to rest. model.q_err_pct is the worse phase's error of the model against the transistors.
+
+Working-tree runs of the bench `model` (2026-12-21, extracted core, `signoff sim signoff/stim.toml model --corner C`), before the CI run whose figures the README holds:
+
+| Corner | Model Q1, Q2 (nC) | Transistors Q1, Q2 (nC) | q_err_pct |
+|---|---|---|---|
+| tt | 10.296, 10.610 | 10.279, 10.689 | 0.74 (reltol 1e-4) |
+| ss_cold | 10.253, 10.556 | 10.233, 10.629 | 0.69 |
+| ss_hot | 10.270, 10.570 | 10.256, 10.654 | 0.79 |
+| ff_hot | 10.363, 10.642 | 10.354, 10.733 | 0.85 |
+
+The three runs at the default reltol came before the channel benches moved to reltol 1e-4 (failures/model-agreement.md). Phase 1's charge is about 0.4 nC below 1.122 mA times its 9.5 us window, because the DAC's bias takes about 0.4 us to settle once SWG_A opens, and the model carries that as `bias_on_ns`.
