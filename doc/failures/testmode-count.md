@@ -1,0 +1,18 @@
+# The model's test count runs 6 counts short at tt
+
+Attempt 1 of 3 at the testmode row (model against transistors within 2 counts).
+
+## What we saw
+
+`signoff sim signoff/stim.toml testmode --corner tt` (working tree of 2026-12-21, extracted core, HVDD 9.0 V): the transistors counted 43 with the dropout flag set, and the model, from the same corner's block runs, predicted 37. The transistors took 2.08 us from the DAC turning on to CMP rising. The model's counts at the other corners were 34 at ff_hot, 39 at ss_hot and 41 at ss_cold, from the block runs alone.
+
+## What we know of the cause
+
+- The dummy measured 19.98 kOhm and 19.97 pF, and T_G 227 Ohm, in the block runs, so the ramp of 3.75 V/us is common to both.
+- The model passes DT through T_D up to the clamp that SWD sets (a 100 um switch). T_D is 10 um, so its clamp at 75 uA lies lower, and the model starts the count with DT and DX higher than the transistors do.
+- At the start of the ramp, with 7.5 V on TL, the kit model drives up to 7.5% of T_D's current into the substrate by impact ionisation (stim_dummy.md). That current leaves the dummy without reaching the DAC, so the transistors ramp faster, not slower; it does not explain a longer count.
+- The model's comparator delay for the test (35 ns at tt) comes from a ramp driven through SWD0 by a voltage source, not from the dummy.
+
+## Next attempt
+
+Take T_D's own clamp and the DX level at the end of the preset from a block run of the dummy with the core, and time the comparator on that run.
