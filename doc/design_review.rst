@@ -47,8 +47,9 @@ The last column names the test or run that covers each finding, and whether it e
      - blocks testmode
      - The sequencer presets for 32 counts with the DAC off, then counts; at the exit it waits 16 counts and
        ON1 before closing SWG1 and T_G together.
-     - testmode at every corner, logic bench cases for the preset and the exit (not built: the test mode
-       comes with the dummy electrode).
+     - testmode at every corner (exists; at tt the transistors counted 43 with the flag set, so the preset
+       holds the comparator quiet); logic bench cases for the preset and the exit (exist, met). T_G now closes
+       one count into the exit, ahead of SWG1 (finding 26).
    * - 5
      - A reset with CLK stopped closed the return's ground switch in tens of ns while its high-side switch
        took 400 ns to open: about 9 mA from HVDD to ground.
@@ -79,7 +80,9 @@ The last column names the test or run that covers each finding, and whether it e
        the slow corners.
      - degrades a margin
      - Window 36 to 49, to be replaced by the one the model computes over corners.
-     - testmode at every corner and the datasheet's window from the model (not built).
+     - testmode at every corner and the datasheet's window from the model (exists): the model predicts 34
+       (ff_hot) to 41 (ss_cold) counts, and the transistors counted 43 at tt, so the window is open
+       (signoff/pending).
    * - 9
      - A reset about 2 us after the handover stops the DAC while SWH_A is still on. The electrode still holds
        about 1.3 V, so E_R heads for HVDD + 1.2 V and SWH_R's drain junction clamps it near 0.7 V. A
@@ -214,9 +217,10 @@ Findings 19 to 24 came from the two readings; some were worked with short ngspic
      - The test mode fixes SWG0, SWH1 and T_D whatever the polarity register holds, and no rest rule closes
        T_G. A reset during the count would ground E1 against the charged dummy.
      - breaks junction in test mode
-     - The sequencer's exit treats E0 as A and E1 as R whatever the polarity register holds, opens T_D at
-       once and closes T_G with SWG1. It is a rule of the test sequencer, not built yet.
-     - the testmode bench and the logic bench (not built; signoff/pending)
+     - While the sequencer drives the switches, the pulse logic's polarity is held clear, so a reset or TEST
+       falling hands the switches back with E0 as A and E1 as R. T_D opens at once, and T_G closes at once on
+       entering rest.
+     - logic bench cases test_reset_* and test_low_* in every step of the test (exist, met)
    * - 22
      - ON reports a high-side switch off once its gate is back near HVDD, but a switch that never reported
        on (a reset during SWH_R's turn-on) reads off while its gate is still partly down, so SWG_R can close

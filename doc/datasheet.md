@@ -80,7 +80,7 @@ In done, SCAN_OUT shows the dropout flag. Each rising TCLK edge with SCAN_EN hig
 
 Outside the test, T_D is open and T_G follows the pulse logic: closed at rest and open from the first edge of a pulse, so that the dummy floats on E1 and draws no current through the electrode. A rest of one clock between pulses leaves the dummy partly charged (signoff/pending, dummy_short_rest).
 
-COUNT_WINDOW
+The count window is to come from the model at every corner. In the CI run the model, from each corner's block runs at HVDD 9.0 V, predicted 37 counts at tt, 41 at ss_cold and 39 at ss_hot (34 at ff_hot in a working-tree run), and the transistors counted 43, 47 and 47, all with the dropout flag set. The transistors count 6 to 8 more than the model, against the 2 that the testmode row allows, so the model's window, 34 to 41 counts, is not yet the test limit. The row stands in signoff/pending (failures/testmode-count.md).
 
 ## Model
 
@@ -90,7 +90,7 @@ model/stim_channel_model.sv is a real-number model of the analog blocks, with th
 
 The plot is the DAC path's current at full scale against the DAC-side terminal voltage, SWD0 closed, from the model's block run (model/blocks/dac_path.sp) at each corner of the CI run, with the core extracted (tools/plot_dac.py). The current is within 2% of its final value above about 0.15 V, and the comparator fires with DX at its threshold, below the knee.
 
-Longer electrode sweeps run on the model: `make sweep` keeps its table, failures included, in electrode_sweep.md.
+Longer electrode sweeps run on the model: `make sweep` runs nine series-RC electrodes at full scale, 1 kOhm + 10 nF and 200 Ohm + 10 nF beyond compliance among them, and keeps its table, failures included, in electrode_sweep.md. Its first run did not finish this session, so no table is kept yet (signoff/pending).
 
 ## Logic
 
@@ -117,8 +117,8 @@ Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence
 
 ## Results and simulation cost
 
-The README's table holds every row's figure at each corner, from `signoff run` on both configurations in a fresh clone through .ci/run, with the core extracted. That CI run took 2,375 s on eight cores, and its longest single simulation was pulse_rc at ff_hot (1,464 s of ngspice).
+The README's table holds every row's figure at each corner, from `signoff run` on both configurations in a fresh clone through .ci/run, with the core extracted.
 
-The channel benches use Gear integration at the default truncation tolerance, gmin at 1e-10 S and a largest step of 100 ns (50 ns in exits). Longer steps, or gmin at its default, let latches of the extracted kit cells flip with no clock edge (doc/failures, "Registers of the logic flipped on long time steps"). The outcome also depended on the order of the extracted core's elements, so the extraction sorts its capacitors and every extraction gives the same netlist. The compressed pulse (6.6 nF, 20 us phases, tt, schematic core) with forced 1 ns steps around the handover gave the same phase charges within 0.005% and the same firing voltage within 0.2 mV as Gear with 200 ns steps and the default gmin. The settings in use were not compared with forced steps on the whole pulse.
+The channel benches use Gear integration, gmin at 1e-10 S, reltol at 1e-4 and a largest step of 100 ns (50 ns in exits, 20 ns in the model's transistor pulse). Longer steps, gmin at its default or reltol at its default let registers of the extracted kit cells flip with no clock edge, or miss the comparator's edge (doc/failures: "Registers of the logic flipped on long time steps", model-agreement.md). The extraction sorts its capacitors, so every extraction gives the same netlist.
 
-The stim run takes about 250 CPU-minutes. pulse_rc alone takes 18 to 26 minutes a corner on a full machine, and the 72 exits cases about 70 CPU-minutes. A 2-core machine would need about 2 h 10 min for `make test`, more than CI's 120 minutes. The exits cases at the corners, or the phase-1 part of each, are the first to trim there.
+In the CI run, pulse_rc took 2,175 to 2,691 s of ngspice a corner (ff_hot the longest), and the production test's transistor run about 40 minutes a corner, at 20 MHz on the whole logic. The pulse benches simulate the logic with the test pins tied low, 68 kit cells, because the whole logic of about 195 cells made every channel run 2.5 times slower (failures/whole-logic-slows-channel-runs.md). We estimate the stim run at about 11 CPU-hours from its parts, so a 2-core machine would need about six hours for `make test`, far beyond CI's 120 minutes. The production test's transistor runs and the 72 exit cases are the first to trim there.
