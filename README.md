@@ -52,8 +52,8 @@ Limits are the specification's. The rows channel_*, rest_grounded, exit_*, start
 | flow_drc | flow route_violations | 0 | 0 |  |  |  | routed logic | met |
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
-| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 |  |  |  | extracted core | met |
-| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.175 to 0.107 |  |  |  | extracted core | met |
+| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 | -0.018 |  |  | extracted core | met |
+| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.175 to 0.107 | 0.055 |  |  | extracted core | met |
 | exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.84 |  |  |  | extracted core | met, pending |
 | exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.06 to 5.13 |  |  |  | extracted core | met |
 | exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.61 |  |  |  | extracted core | met |

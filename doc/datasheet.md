@@ -80,7 +80,7 @@ In done, SCAN_OUT shows the dropout flag. Each rising TCLK edge with SCAN_EN hig
 
 Outside the test, T_D is open and T_G follows the pulse logic: closed at rest and open from the first edge of a pulse, so that the dummy floats on E1 and draws no current through the electrode. A rest of one clock between pulses leaves the dummy partly charged (signoff/pending, dummy_short_rest).
 
-The count window is to come from the model at every corner. In the CI run the model, from each corner's block runs at HVDD 9.0 V, predicted 37 counts at tt, 41 at ss_cold and 39 at ss_hot (34 at ff_hot in a working-tree run), and the transistors counted 43, 47 and 47, all with the dropout flag set. The transistors count 6 to 8 more than the model, against the 2 that the testmode row allows, so the model's window, 34 to 41 counts, is not yet the test limit. The row stands in signoff/pending (failures/testmode-count.md).
+The count window is to come from the model at every corner. In the CI run the model, from each corner's block runs at HVDD 9.0 V, predicted 37 counts at tt, 41 at ss_cold, 39 at ss_hot and 34 at ff_hot, and the transistors counted 43, 47, 47 and 39, all with the dropout flag set. The transistors count 5 to 8 more than the model, against the 2 that the testmode row allows, so the model's window, 34 to 41 counts, is not yet the test limit. The row stands in signoff/pending (failures/testmode-count.md).
 
 ## Model
 

@@ -4,7 +4,7 @@ Attempt 1 of 3 at the testmode row (model against transistors within 2 counts).
 
 ## What we saw
 
-`signoff sim signoff/stim.toml testmode --corner tt` (working tree of 2026-12-21, extracted core, HVDD 9.0 V): the transistors counted 43 with the dropout flag set, and the model, from the same corner's block runs, predicted 37. The transistors took 2.08 us from the DAC turning on to CMP rising. The fresh-clone CI run (commit 39717a7) gave the same picture at the other corners: the model 41 and the transistors 47 at ss_cold, the model 39 and the transistors 47 at ss_hot. The transistors count 6 to 8 more than the model at every corner run, about 0.3 to 0.4 us longer, so the cause is systematic.
+`signoff sim signoff/stim.toml testmode --corner tt` (working tree of 2026-12-21, extracted core, HVDD 9.0 V): the transistors counted 43 with the dropout flag set, and the model, from the same corner's block runs, predicted 37. The transistors took 2.08 us from the DAC turning on to CMP rising. The fresh-clone CI run (commit 39717a7) gave the same picture at the other corners: the model 41 and the transistors 47 at ss_cold, the model 39 and the transistors 47 at ss_hot, the model 34 and the transistors 39 at ff_hot. The transistors count 5 to 8 more than the model at every corner run, about 0.3 to 0.4 us longer, so the cause is systematic.
 
 ## What we know of the cause
 
