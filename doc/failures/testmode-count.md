@@ -13,6 +13,8 @@ Attempt 1 of 3 at the testmode row (model against transistors within 2 counts).
 - At the start of the ramp, with 7.5 V on TL, the kit model drives up to 7.5% of T_D's current into the substrate by impact ionisation (stim_dummy.md). That current leaves the dummy without reaching the DAC, so the transistors ramp faster, not slower; it does not explain a longer count.
 - The model's comparator delay for the test (35 ns at tt) comes from a ramp driven through SWD0 by a voltage source, not from the dummy.
 
+- The model's DAC turn-on delay (`dac_on_ns`, 37 ns at tt) is measured with all four bits switching, into SWD0 with E0 pulled to 3 V. At code 1 a single unit and its share of the bias line switch, and a slower build-up of its current, about 0.3 us, would give the whole offset.
+
 ## Next attempt
 
-Take T_D's own clamp and the DX level at the end of the preset from a block run of the dummy with the core, and time the comparator on that run.
+Measure the DAC's turn-on at code 1 into T_D with the dummy charged as the preset leaves it, together with T_D's own clamp and the DX level at the end of the preset, in one block run of the dummy with the core, and time the comparator on that run.
