@@ -13,8 +13,9 @@ Attempt 1 of 3 at the testmode row (model against transistors within 2 counts).
 - At the start of the ramp, with 7.5 V on TL, the kit model drives up to 7.5% of T_D's current into the substrate by impact ionisation (stim_dummy.md). That current leaves the dummy without reaching the DAC, so the transistors ramp faster, not slower; it does not explain a longer count.
 - The model's comparator delay for the test (35 ns at tt) comes from a ramp driven through SWD0 by a voltage source, not from the dummy.
 
-- The model's DAC turn-on delay (`dac_on_ns`, 37 ns at tt) is measured with all four bits switching, into SWD0 with E0 pulled to 3 V. At code 1 a single unit and its share of the bias line switch, and a slower build-up of its current, about 0.3 us, would give the whole offset.
+- A block run of the core and the dummy at tt (HVDD 9.0 V, E1 stepped to 9 V by a source, T_D closed, EN on, then B0) ruled out a slow start at code 1: the dummy's current reached 90% of its 74.8 uA within 30 ns. At the end of that preset TL sat at 8.55 V, DT at 3.00 V and DX at 1.17 V. A lower TL would shorten the transistors' count, not lengthen it.
+- By hand, from 8.55 V: 1.5 V across the resistor, 3.75 V/us down to the threshold, and 5.5 pF of DT and DX joining the last 0.9 V, give about 1.95 us to CMP. The transistors took 2.08 us, and the model's count puts it near 1.7 us, so both sides part from the hand figure, in opposite directions.
 
 ## Next attempt
 
-Measure the DAC's turn-on at code 1 into T_D with the dummy charged as the preset leaves it, together with T_D's own clamp and the DX level at the end of the preset, in one block run of the dummy with the core, and time the comparator on that run.
+Trace the model's test run against the transistor run step by step (TL, DT, DX and the current), starting with the model's TL at the end of the preset and its pass-device regions through the count, and time the comparator on the dummy itself.
