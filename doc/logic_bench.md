@@ -107,7 +107,7 @@ A case prints `FAIL` lines, notes and its own `failures = N`. run.sh prints ever
 |---|---|---|
 | logic.failures | 0 | 0 |
 | logic.reset_unknown | 0 | 0 |
-| Known misses | 5 cases, 9 failed checks | not counted |
+| Known misses | 5 cases, 9 failed checks in that run | not counted |
 | Dropout test, typical model | fired 1, count 46, rerun 47; the model's CMP 2.22 us into COUNT | the model's CMP, within one count |
 | Test without a dropout | fired 0, count 127 | fired 0, count 127 |
 | Longest SWH and SWG overlap | 70 ns making, 230 ns breaking | 72 ns, 232 ns |
@@ -119,9 +119,10 @@ The machine was shared, with a load of 5 to 7 from other jobs. There a step of t
 
 ### Known misses
 
+reset_phase1_new_pol was a sixth: stim_ctrl loaded POL and CODE at a falling CLK edge while RST_N was low, with STATE held at PHASE1, and so turned the exit's switches round (SWG_A opened and SWG_R closed while SWH1 still conducted, E0 down to -1.94 V in the model). The load now needs RST_N high. After the fix the bench gave failures 0 with four misses (`bash benches/logic/run.sh` in the working tree, 21 December 2026).
+
 | Case | Failed checks | Cause |
 |---|---|---|
-| reset_phase1_new_pol | SWG_A opens and SWG_R closes at the first falling CLK edge after RST_N; SWH1 and SWG1 conduct together; E0 down to -1.94 V | stim_ctrl loads POL and CODE when `phase == REST && next_phase == PHASE1`. Under reset `seen` reads REST, so STATE held at PHASE1 is a legal next phase and the register takes the new POL at the falling edge, while the switches of the exit are still on. The load needs RST_N high. |
 | reset_phase1_turn_on | SWH1 and SWG1 conduct together 70 ns on the return side; SWG_R reopens at rest | ON_R still reads off when the reset comes during SWH_R's turn-on, so SWG_R closes into it (pending row highside_off_sense) |
 | reset_phase2_turn_on | SWG_R reopens at rest | the same at the handover: ON_A reports on after the reset and reopens SWG_R |
 | long_phase2 | E1 below -0.3 V after the end of phase 2, down to -1.24 V | phase 2 held past the balance leaves the return side lower, and SWG_A grounds first (pending row ground_order_beyond_compliance) |
