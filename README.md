@@ -22,7 +22,7 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
 
 ## Results
 
-Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run, on commit 39717a7 (later commits change documents and signoff/pending keys only). That run had not ended when this table was written, 80 minutes in: core had ended in SIGNOFF PASS, and in stim the exit cases had reached tt and part of ss_cold, while the startup, fire_mismatch and fault runs had not started. The figures are read from the runs that had ended, a cell is blank where none had, and 'not finished' marks a row with no run ended. pulse_rc took 2,175 to 2,691 s of ngspice a corner in that run. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. The logic's kit cells come from the kit's own layout, extracted. The pulse benches simulate the logic synthesised with TEST, TCLK and SCAN_EN tied low, as they drive them, which the Makefile proves equal to the whole netlist. The idle bench and the production test simulate the whole netlist, and the flow bench proves the routed netlist equal to it. The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
+Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run, on commit 39717a7 (later commits change documents and signoff/pending keys only). That run had not ended when this table was written, 90 minutes in: core had ended in SIGNOFF PASS, and in stim the exit cases had reached tt and part of ss_cold, while the startup, fire_mismatch and fault runs had not started. Six exit cases at tt (POL 1, ways 2 to 4 and 6 to 8) had then run for over 20 minutes each, against about one minute in the previous CI run, and may run into the bench's time-out. The figures are read from the runs that had ended, a cell is blank where none had, and 'not finished' marks a row with no run ended. pulse_rc took 2,175 to 2,691 s of ngspice a corner in that run. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. The logic's kit cells come from the kit's own layout, extracted. The pulse benches simulate the logic synthesised with TEST, TCLK and SCAN_EN tied low, as they drive them, which the Makefile proves equal to the whole netlist. The idle bench and the production test simulate the whole netlist, and the flow bench proves the routed netlist equal to it. The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
 
 Limits are the specification's. The rows channel_*, rest_grounded, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. The core's configuration ends in SIGNOFF PASS, with DRC and LVS clean and its layout fault caught. The channel's verdict and its faults (two in circuits, one in the logic) were still to come when this was written.
 
@@ -52,12 +52,12 @@ Limits are the specification's. The rows channel_*, rest_grounded, exit_*, start
 | flow_drc | flow route_violations | 0 | 0 |  |  |  | routed logic | met |
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
-| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 | -0.018 |  |  | extracted core | met |
-| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.175 to 0.107 | 0.055 |  |  | extracted core | met |
-| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.84 |  |  |  | extracted core | met, pending |
-| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.06 to 5.13 |  |  |  | extracted core | met |
-| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.61 |  |  |  | extracted core | met |
-| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 |  |  |  | extracted core | met |
+| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 |  |  | extracted core | met |
+| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.175 to 0.107 | -0.175 to 0.055 |  |  | extracted core | met |
+| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.84 | 1.64 to 1.66 |  |  | extracted core | met, pending |
+| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.06 to 5.13 | 5.23 to 5.29 |  |  | extracted core | met |
+| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.61 | 9.01 to 9.05 |  |  | extracted core | met |
+| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.226 to 0.231 |  |  | extracted core | met |
 | fire_mismatch | fire_v (V), 30 mismatch samples | 0.1 to 0.25 |  |  |  |  | schematic blocks | not finished |
 | startup_dac | settle_en_us (us) | 1 |  |  |  |  | schematic | not finished |
 | startup_dac_ramp | settle_ramp_us (us) | 11 |  |  |  |  | schematic | not finished |
