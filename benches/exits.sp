@@ -81,7 +81,9 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .csparam texitc={texit} hvddc={hvdd} vddc={vdd} polc={pol}
 
-.option method=gear gmin=1e-10 reltol=1e-4
+* Keep reltol at its default here: at 1e-4 the POL 1 exits before the handover ran for over 20 minutes each at tt,
+* against about a minute at the default (tt, POL 1, way 2: e_low_v -0.050 V, e_high_v -0.175 V).
+.option method=gear gmin=1e-10
 .tran 10n {tstop} {tsave} {maxstep}
 
 .control
