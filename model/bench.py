@@ -102,14 +102,20 @@ def block_runs(env, dummy, hvdd=None):
 
 
 # MODEL
-def run_model(env, top, parameters, plusargs, names):
-    folder = env["SIGNOFF_DIR"]
+def compile_model(folder, top):
+    """Compile the RTL, the model and the bench top into folder; return the program's path."""
     program = os.path.join(folder, f"{top}.vvp")
     sources = [os.path.join(ROOT, path) for path in RTL] + [os.path.join(ROOT, "model", "stim_channel_model.sv"),
                                                             os.path.join(ROOT, "model", f"{top}.sv")]
     done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", program, *sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise chz.CharacteriseError(f"iverilog: {done.stderr.strip()}")
+    return program
+
+
+def run_model(env, top, parameters, plusargs, names):
+    folder = env["SIGNOFF_DIR"]
+    program = compile_model(folder, top)
     arguments = [f"+parameters={parameters}"] + [f"+{key}={value}" for key, value in plusargs.items()]
     done = subprocess.run(["vvp", "-n", program, *arguments], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, f"{top}.log"), "w") as log:

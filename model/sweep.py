@@ -100,12 +100,7 @@ def main(argv=None):
         if not os.path.isfile(startup):
             raise chz.CharacteriseError(f"no ngspice start-up file {startup}")
         shutil.copyfile(startup, os.path.join(args.work, ".spiceinit"))
-        program = os.path.join(os.path.abspath(args.work), "stim_pulse_bench.vvp")
-        sources = [os.path.join(ROOT, path) for path in bench.RTL] + [os.path.join(ROOT, "model", "stim_channel_model.sv"),
-                                                                      os.path.join(ROOT, "model", "stim_pulse_bench.sv")]
-        done = subprocess.run(["iverilog", "-g2012", "-s", "stim_pulse_bench", "-o", program, *sources], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise chz.CharacteriseError(f"iverilog: {done.stderr.strip()}")
+        program = bench.compile_model(os.path.abspath(args.work), "stim_pulse_bench")
         chosen = []
         for text in args.transistors:
             ohms, farads = (float(value) for value in text.split(":"))
