@@ -22,7 +22,7 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
 
 ## Results
 
-Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run, on commit 39717a7 (later commits change documents and signoff/pending keys only). That run had not ended when this table was written, 90 minutes in: core had ended in SIGNOFF PASS, and in stim the exit cases had reached tt and part of ss_cold, while the startup, fire_mismatch and fault runs had not started. Six exit cases at tt (POL 1, ways 2 to 4 and 6 to 8) had then run for over 20 minutes each, against about one minute in the previous CI run, and may run into the bench's time-out. benches/exits.sp has since gone back to the default reltol, with which one of those cases ends in about a minute (doc/failures/exits-reltol-slow.md). The figures are read from the runs that had ended, a cell is blank where none had, and 'not finished' marks a row with no run ended. pulse_rc took 2,175 to 2,691 s of ngspice a corner in that run. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. The logic's kit cells come from the kit's own layout, extracted. The pulse benches simulate the logic synthesised with TEST, TCLK and SCAN_EN tied low, as they drive them, which the Makefile proves equal to the whole netlist. The idle bench and the production test simulate the whole netlist, and the flow bench proves the routed netlist equal to it. The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
+Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run, on commit 39717a7 (later commits change documents and signoff/pending keys only). That run was stopped at 10:05, 95 minutes in, before its verdict, so that a run of the final commit could start: core had ended in SIGNOFF PASS, and in stim the exit cases had reached tt and part of ss_cold, while the startup, fire_mismatch and fault runs had not started. Six exit cases at tt (POL 1, ways 2 to 4 and 6 to 8) had then run for over 20 minutes each, against about one minute in the previous CI run, and may run into the bench's time-out. benches/exits.sp has since gone back to the default reltol, with which one of those cases ends in about a minute (doc/failures/exits-reltol-slow.md). The figures are read from the runs that had ended, a cell is blank where none had, and 'not finished' marks a row with no run ended. pulse_rc took 2,175 to 2,691 s of ngspice a corner in that run. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. The logic's kit cells come from the kit's own layout, extracted. The pulse benches simulate the logic synthesised with TEST, TCLK and SCAN_EN tied low, as they drive them, which the Makefile proves equal to the whole netlist. The idle bench and the production test simulate the whole netlist, and the flow bench proves the routed netlist equal to it. The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
 
 Limits are the specification's. The rows channel_*, rest_grounded, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. The core's configuration ends in SIGNOFF PASS, with DRC and LVS clean and its layout fault caught. The channel's verdict and its faults (two in circuits, one in the logic) were still to come when this was written.
 
