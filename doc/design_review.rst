@@ -80,9 +80,9 @@ The last column names the test or run that covers each finding, and whether it e
        the slow corners.
      - degrades a margin
      - Window 36 to 49, to be replaced by the one the model computes over corners.
-     - testmode at every corner and the datasheet's window from the model (exists): the model predicts 34
-       (ff_hot) to 41 (ss_cold) counts, and the transistors counted 43 at tt, so the window is open
-       (signoff/pending).
+     - testmode at every corner and the datasheet's window from the model (exists): the model predicts 40
+       (ff_hot) to 48 (ss_cold, ss_hot) counts and the transistors count one fewer at each corner, so the
+       datasheet's window is 38 to 50.
    * - 9
      - A reset about 2 us after the handover stops the DAC while SWH_A is still on. The electrode still holds
        about 1.3 V, so E_R heads for HVDD + 1.2 V and SWH_R's drain junction clamps it near 0.7 V. A

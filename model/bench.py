@@ -116,7 +116,7 @@ def compile_model(folder, top):
 def run_model(env, top, parameters, plusargs, names):
     folder = env["SIGNOFF_DIR"]
     program = compile_model(folder, top)
-    arguments = [f"+parameters={parameters}"] + [f"+{key}={value}" for key, value in plusargs.items()]
+    arguments = [f"+parameters={parameters}"] + [f"+{key}" if value is None else f"+{key}={value}" for key, value in plusargs.items()]
     done = subprocess.run(["vvp", "-n", program, *arguments], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, f"{top}.log"), "w") as log:
         log.write(done.stdout + done.stderr)
@@ -176,7 +176,7 @@ TEST_HVDD = 9.0
 
 def testmode_bench(env):
     parameters, values = block_runs(env, dummy=True, hvdd=TEST_HVDD)
-    model = run_model(env, "stim_test_bench", parameters, {}, ["count", "fired"])
+    model = run_model(env, "stim_test_bench", parameters, {"no_electrode": None}, ["count", "fired"])
     print(f"dummy_kohm = {values['dummy_r'] / 1e3:.3f}")
     print(f"dummy_pf = {values['dummy_c'] * 1e12:.3f}")
     print(f"test_ground_ohm = {values['test_ground_r']:.1f}")

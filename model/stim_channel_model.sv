@@ -24,6 +24,7 @@ module stim_channel_model (
     // Block runs overwrite these from the file named by +parameters=FILE; the defaults are typical figures.
     real hvdd           = 9.5;
     real step_ns        = 1.0;
+    bit  electrode      = 1'b1;       // +no_electrode leaves E0 and E1 with their pads only, as in the test
     real electrode_r    = 1.0e3;      // series-RC electrode
     real electrode_c    = 33.0e-9;
     real pad_c          = 250.0e-15;  // E0, E1 pads and wiring, as in the channel's wire loads
@@ -197,6 +198,7 @@ module stim_channel_model (
             end
             $fclose(file);
         end
+        if ($test$plusargs("no_electrode"))           electrode = 1'b0;
         if ($value$plusargs("electrode_r=%f", first)) electrode_r = first;
         if ($value$plusargs("electrode_c=%f", first)) electrode_c = first;
         if ($value$plusargs("step_ns=%f", first))     step_ns = first;
@@ -282,8 +284,10 @@ module stim_channel_model (
         end
 
         // electrode and dummy
-        conductance(E0, MID, 1.0 / electrode_r);
-        capacitor(MID, E1, electrode_c, seconds);
+        if (electrode) begin
+            conductance(E0, MID, 1.0 / electrode_r);
+            capacitor(MID, E1, electrode_c, seconds);
+        end
         conductance(E1, DUMMY, 1.0 / dummy_r);
         capacitor(DUMMY, TL, dummy_c, seconds);
         capacitor(E0, -1, pad_c, seconds);

@@ -645,8 +645,8 @@ module logic_bench;
     string sequence_names [0:SEQUENCES-1], sequence_walks [0:SEQUENCES-1];
 
     function automatic string extra(input string name);
-        if (name == "test_no_dropout") return "+parameters=tests/cases/logic_no_dropout.txt";
-        return (name.substr(0, 3) == "test") ? "" : "+electrode_c=3.3e-9";
+        if (name == "test_no_dropout") return "+parameters=tests/cases/logic_no_dropout.txt +no_electrode";
+        return (name.substr(0, 3) == "test") ? "+no_electrode" : "+electrode_c=3.3e-9";
     endfunction
 
     function automatic string clock_word(input int stopped);

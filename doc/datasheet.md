@@ -43,7 +43,7 @@ The block notes (stim_dac.md, stim_comp.md, stim_highside.md, stim_lowside.md, s
 
 ![One full-scale pulse on 1 kOhm + 33 nF at tt](pulse_rc_tt.png)
 
-The plot is pulse_rc at tt from the schematic (tools/plot_pulse.py on the run's raw file). Phase 1 runs from 11 us, the interphase from 111 us and phase 2 from 121 us; the comparator hands E0 over to HVDD at 183 us, and the closing short follows from 221 us. The spikes on the current are the terminals' parasitic capacitance charging through the electrode's resistor at each switching event.
+The plot is `make pulse` on the working tree of 2026-12-21: pulse_rc at tt with the core extracted, drawn by tools/plot_pulse.py from the run's raw file. Its phase charges were 111.29 and 111.61 nC (q_err_pct 1.07). Phase 1 runs from 11 us, the interphase from 111 us and phase 2 from 121 us; the comparator hands E0 over to HVDD at 183 us, and the closing short follows from 221 us. The spikes on the current are the terminals' parasitic capacitance charging through the electrode's resistor at each switching event.
 
 The logic samples STATE on the falling edge of CLK. A switch that opens does so at once, and a switch that closes waits for the next rising edge, except where a sense hands one switch to the next. A is the active electrode and R the return.
 
@@ -80,7 +80,16 @@ In done, SCAN_OUT shows the dropout flag. Each rising TCLK edge with SCAN_EN hig
 
 Outside the test, T_D is open and T_G follows the pulse logic: closed at rest and open from the first edge of a pulse, so that the dummy floats on E1 and draws no current through the electrode. A rest of one clock between pulses leaves the dummy partly charged (signoff/pending, dummy_short_rest).
 
-The count window is to come from the model at every corner. In the CI run the model, from each corner's block runs at HVDD 9.0 V, predicted 37 counts at tt, 41 at ss_cold, 39 at ss_hot and 34 at ff_hot, and the transistors counted 43, 47, 47 and 39, all with the dropout flag set. The transistors count 5 to 8 more than the model, against the 2 that the testmode row allows, so the model's window, 34 to 41 counts, is not yet the test limit. The row stands in signoff/pending (failures/testmode-count.md).
+The count window comes from the model. The bench `testmode` (working tree of 2026-12-21, extracted core, `signoff sim signoff/stim.toml testmode --corner C`) ran the model from each corner's block runs at HVDD 9.0 V and the whole channel on transistors:
+
+| Corner | Model count | Transistor count | Transistors, DAC on to CMP (us) | Dropout flag |
+|---|---|---|---|---|
+| tt | 44 | 43 | 2.08 | 1 |
+| ss_cold | 48 | 47 | 2.29 | 1 |
+| ss_hot | 48 | 47 | 2.27 | 1 |
+| ff_hot | 40 | 39 | 1.88 | 1 |
+
+The model's window is 40 to 48 counts. The transistors count one fewer than the model at every corner, within the 2 counts that the row testmode allows, so a good part counts 38 to 50 with the dropout flag set, and that is the test's limit. A count of 127 with the flag clear means that the comparator never fired.
 
 ## Model
 
@@ -113,7 +122,7 @@ Kit cells overshoot their rails for 5 to 15 ps on clock edges at ff_hot, so only
 
 ## Exits and resets
 
-Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence, each in phase 1, the interphase, and phase 2 before and after the handover; POL 0 and 1) is a case of the exits bench, which starts from an electrode charged as a full-scale phase 1 leaves it and judges the terminals and the channel's own devices at every corner (exits.md). Its figures are in the README's table. `make resets` keeps the long runs of a whole pulse with RST_N falling and CLK stopping in each phase; it was not run on this design.
+Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence, each in phase 1, the interphase, and phase 2 before and after the handover; POL 0 and 1) is a case of the exits bench, which starts from an electrode charged as a full-scale phase 1 leaves it and judges the terminals and the channel's own devices at every corner (exits.md). Its figures are in the README's table. `make resets` keeps the long runs of a whole pulse with RST_N falling and CLK stopping in each phase. Its four cases at tt (working tree of 2026-12-21, extracted core) held at most 1.91 V on the channel's own 1.8 V devices, 5.11 V from gate to source and 9.55 V from drain to source on the 5 V devices, and 0.22 V forward on the channel's own junctions. The kit cells held 2.12 to 2.20 V and 0.32 to 0.42 V forward, as in the pending rows lv_rating and junction.
 
 ## Results and simulation cost
 

@@ -40,9 +40,11 @@ Each pulse case is named by its exit. POL 0 and 1, and CLK running (`_run`) or s
 | reset_phase2_turn_on | RST_N low 100 ns after CMP |
 | long_phase2 | PHASE2 held four clocks past CMP |
 
+The production-test cases run with `+no_electrode`: E0 and E1 carry only their pads, as the test is specified.
+
 | Case | Production test |
 |---|---|
-| test_dropout | typical model: a whole test and its scan-out, a second test stopped by TEST in COUNT, and a third that must give the first result within one count |
+| test_dropout | typical model at its default HVDD of 9.5 V: a whole test and its scan-out, a second test stopped by TEST in COUNT, and a third that must give the first result within one count |
 | test_no_dropout | tests/cases/logic_no_dropout.txt (cmp_vt -0.1 V, so CMP never rises): fired 0, count 127 |
 | test_reset_STEP, test_low_STEP | RST_N or TEST low in IDLE, OPEN, PRESET, COUNT, EXIT or DONE (during the scan-out) |
 | powerup_stopped, powerup_running | logic_reset: inputs undriven, then unknown, RST_N low with TEST low, clocks stopped or running |
@@ -101,19 +103,19 @@ A case prints `FAIL` lines, notes and its own `failures = N`. run.sh prints ever
 
 ## Results
 
-`signoff sim signoff/stim.toml logic --corner tt`, 21 December 2026, on the RTL and the model in the working tree that day: 64 bench cases and 4 power-up cases, 0.71 ms of simulated time at 5 ns steps.
+`signoff sim signoff/stim.toml logic`, 21 December 2026, on the RTL and the model in the working tree after the test cases moved to `+no_electrode`: 64 bench cases and 4 power-up cases, 0.71 ms of simulated time at 5 ns steps.
 
 | Figure | Value | Limit |
 |---|---|---|
 | logic.failures | 0 | 0 |
 | logic.reset_unknown | 0 | 0 |
-| Known misses | 5 cases, 9 failed checks in that run | not counted |
-| Dropout test, typical model | fired 1, count 46, rerun 47; the model's CMP 2.22 us into COUNT | the model's CMP, within one count |
+| Known misses | 4 cases, 5 failed checks in that run | not counted |
+| Dropout test, typical model, no electrode on the pads | fired 1, count 52, rerun 52; the model's CMP 2.52 us into COUNT | the model's CMP, within one count |
 | Test without a dropout | fired 0, count 127 | fired 0, count 127 |
 | Longest SWH and SWG overlap | 70 ns making, 230 ns breaking | 72 ns, 232 ns |
-| Lowest terminal, counted cases | -0.049 V (E0, E1), -0.098 V (TL, test) | -0.3 V |
+| Lowest terminal, counted cases | -0.049 V (E0, E1), -0.137 V (TL, test) | -0.3 V |
 | Highest terminal, counted cases | HVDD - 0.000 V | HVDD + 0.25 V |
-| CPU | 2 min 58 s user, 1 min 30 s wall, two jobs | about 3 min |
+| CPU | 3 min 21 s user, 1 min 43 s wall, two jobs | about 3 min |
 
 The machine was shared, with a load of 5 to 7 from other jobs. There a step of the model alone took about 0.73 ms and a step of a case 1.3 to 1.7 ms, so the CPU time moves with the load.
 

@@ -8,7 +8,7 @@ The model solves seven nodes (E0, E1, the electrode's inner node, the dummy's in
 
 | Element | Model |
 |---|---|
-| Electrode | R from E0 to the inner node, C from there to E1; 250 fF on each terminal, as in the channel's wire loads |
+| Electrode | R from E0 to the inner node, C from there to E1; 250 fF on each terminal, as in the channel's wire loads. `+no_electrode` leaves only the 250 fF, as in the production test |
 | Dummy | R from E1 to its inner node, C from there to TL, TL's own capacitance |
 | SWH0, SWH1 | a resistor to HVDD, conducting `high_on_ns` after H rises and released `high_off_ns` after it falls |
 | SWG0, SWG1, T_G | a resistor to ground, with their own delays |

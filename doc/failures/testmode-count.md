@@ -16,6 +16,21 @@ Attempt 1 of 3 at the testmode row (model against transistors within 2 counts).
 - A block run of the core and the dummy at tt (HVDD 9.0 V, E1 stepped to 9 V by a source, T_D closed, EN on, then B0) ruled out a slow start at code 1: the dummy's current reached 90% of its 74.8 uA within 30 ns. At the end of that preset TL sat at 8.55 V, DT at 3.00 V and DX at 1.17 V. A lower TL would shorten the transistors' count, not lengthen it.
 - By hand, from 8.55 V: 1.5 V across the resistor, 3.75 V/us down to the threshold, and 5.5 pF of DT and DX joining the last 0.9 V, give about 1.95 us to CMP. The transistors took 2.08 us, and the model's count puts it near 1.7 us, so both sides part from the hand figure, in opposite directions.
 
-## Next attempt
+## Attempt 2: the model's test ran with an electrode on the pads
 
-Trace the model's test run against the transistor run step by step (TL, DT, DX and the current), starting with the model's TL at the end of the preset and its pass-device regions through the count, and time the comparator on the dummy itself.
+We traced the model's test every 50 ns at tt, from the parameters of a testmode run of the working tree of 2026-12-21 (block runs of the same circuits as the CI run): E1, the dummy's plate, TL, DT, DX and the DAC's current. With SWH1 closed, E1 sat at 7.7 V, not at 9.0 V. The model's test bench left the model's default electrode, 1 kOhm + 33 nF, between E0 and E1, with E0 grounded through SWG0, so SWH1's 175 Ohm carried 7.5 mA into it for the whole test. TL therefore started the count 1.3 V low, about 0.35 us or 7 counts short. The transistor test has no electrode on the pads, as the test is specified.
+
+Fix: the model takes +no_electrode, which leaves E0 and E1 with their pads only, and the testmode bench passes it. Traced again, E1 holds 8.99 V and TL starts the count at 8.72 V; the model counts 44 at tt and 40 at ff_hot from the same parameter files, against the transistors' 43 and 39.
+
+## Result
+
+`signoff sim signoff/stim.toml testmode --corner C` at each corner on the working tree with the fix (extracted core, HVDD 9.0 V):
+
+| Corner | Model | Transistors | count_err |
+|---|---|---|---|
+| tt | 44 | 43 | 1 |
+| ss_cold | 48 | 47 | 1 |
+| ss_hot | 48 | 47 | 1 |
+| ff_hot | 40 | 39 | 1 |
+
+The row testmode is met at every corner, and it left signoff/pending. The model's window is 40 to 48 counts (datasheet, production test).
