@@ -43,6 +43,13 @@ def run_transistors(run_folder, folder, ohms, farads):
     if line not in body:
         raise chz.CharacteriseError("model/pulse_scaled.sp has no electrode line to replace")
     body = body.replace(line, f".param relec={ohms:g} celec={farads:g} phase=100u interphase=10u short=200u")
+
+    # Run at ngspice's default reltol: at 1e-4, 1 kOhm + 10 nF stopped at the interphase with a timestep too small
+    # (doc/failures/sweep-timestep.md).
+    options = ".option method=gear gmin=1e-10 reltol=1e-4"
+    if options not in body:
+        raise chz.CharacteriseError("model/pulse_scaled.sp has no option line to replace")
+    body = body.replace(options, ".option method=gear gmin=1e-10")
     source = os.path.join(folder, f"{name}.body")
     with open(source, "w") as file:
         file.write(body)
@@ -108,8 +115,9 @@ def main(argv=None):
                 raise chz.CharacteriseError(f"{text} is not a case of the sweep")
             chosen.append((ohms, farads))
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            models = {case: pool.submit(run_model, program, parameters, args.work, *case, args.step_ns) for case in CASES}
+            # the transistor runs first: they are the long ones
             runs = {case: pool.submit(run_transistors, os.path.abspath(args.run), os.path.abspath(args.work), *case) for case in chosen}
+            models = {case: pool.submit(run_model, program, parameters, args.work, *case, args.step_ns) for case in CASES}
             model = {case: future.result() for case, future in models.items()}
             transistors = {case: future.result() for case, future in runs.items()}
         report(args.out, os.path.abspath(args.run), args.corner, model, transistors)

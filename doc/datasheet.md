@@ -43,7 +43,7 @@ The block notes (stim_dac.md, stim_comp.md, stim_highside.md, stim_lowside.md, s
 
 ![One full-scale pulse on 1 kOhm + 33 nF at tt](pulse_rc_tt.png)
 
-The plot is `make pulse` on the working tree of 2026-12-21: pulse_rc at tt with the core extracted, drawn by tools/plot_pulse.py from the run's raw file. Its phase charges were 111.29 and 111.61 nC (q_err_pct 1.07). Phase 1 runs from 11 us, the interphase from 111 us and phase 2 from 121 us; the comparator hands E0 over to HVDD at 183 us, and the closing short follows from 221 us. The spikes on the current are the terminals' parasitic capacitance charging through the electrode's resistor at each switching event.
+The plot is `make pulse` on the working tree of 2026-12-21: pulse_rc at tt with the core extracted, drawn by tools/plot_pulse.py from the run's raw file. Its phase charges were 111.29 and 111.61 nC (q_err_pct 1.07). Phase 1 runs from 11 us, the interphase from 111 us and phase 2 from 121 us; the comparator hands E0 over to HVDD at 183 us, and the closing short follows from 221 us. The short spikes on the current at 11, 111, 183 and 221 us are the sequence's make-before-break overlaps: a ground switch and a high-side switch both hold the electrode until the sense of the one that made reports, and the electrode's resistor limits the current (7.7 mA for about 12 ns at 11 us). The bump at the start of phase 2 (121 us) is different: the DAC itself overshoots to 2.14 mA for about 100 ns (failures/phase2-dac-overshoot.md, open).
 
 The logic samples STATE on the falling edge of CLK. A switch that opens does so at once, and a switch that closes waits for the next rising edge, except where a sense hands one switch to the next. A is the active electrode and R the return.
 
@@ -99,7 +99,14 @@ model/stim_channel_model.sv is a real-number model of the analog blocks, with th
 
 The plot is the DAC path's current at full scale against the DAC-side terminal voltage, SWD0 closed, from the model's block run (model/blocks/dac_path.sp) at each corner of the CI run, with the core extracted (tools/plot_dac.py). The current is within 2% of its final value above about 0.15 V, and the comparator fires with DX at its threshold, below the knee.
 
-Longer electrode sweeps run on the model: `make sweep` runs nine series-RC electrodes at full scale, 1 kOhm + 10 nF and 200 Ohm + 10 nF beyond compliance among them, and keeps its table, failures included, in electrode_sweep.md. Its first run did not finish this session, so no table is kept yet (signoff/pending).
+Longer electrode sweeps run on the model: `make sweep` runs nine series-RC electrodes at full scale on the model from the tt block runs, two of them also on transistors, and keeps its table, failures included, in electrode_sweep.md. The table kept was made on 2026-12-21 by model/sweep.py on the model bench's run folder of a first `make sweep`, whose transistor case 1 kOhm + 10 nF had stopped at reltol 1e-4 (failures/sweep-timestep.md); the transistor cases now run at the default reltol.
+
+| Finding | Model | Transistors (tt, extracted core) |
+|---|---|---|
+| 200 Ohm + 10 nF and 1 kOhm + 10 nF, beyond compliance | phase 1 ends 17 to 18 nC short; the closing short drives a terminal to -1.63 V and -1.28 V, where a junction would clamp: both fail | 1 kOhm + 10 nF: Q1 93.41 nC, lowest terminal -0.69 V, clamped by a junction: fails |
+| Seven electrodes from 200 Ohm + 33 nF to 2 kOhm + 100 nF | every terminal within 0.02 V of ground and HVDD; charges within 0.3 nC of 111.5 nC. On 100 nF phase 1 leaves about 1.1 V on the capacitor, no more than phase 2's IR drop, so the comparator hands over at once at the start of phase 2 (E1 at 0.103 V and 0.040 V) | 2 kOhm + 33 nF: the DAC's overshoot at the start of phase 2 hands over 133 ns into phase 2 and holds E1 at HVDD + 0.88 V (failures/phase2-dac-overshoot.md, open) |
+
+The model has no junctions and does not carry the DAC's overshoot at the start of phase 2, so on 2 kOhm + 33 nF it misses the early handover that the transistors show.
 
 ## Logic
 
