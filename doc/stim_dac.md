@@ -93,6 +93,8 @@ All figures are from the schematic, run with `signoff sim` on two benches. dac_b
 | i_gap_ua, EN high, bits low | dac_tran | | 0.0005 | 0.10 | 0.08 | 0.01 |
 | off_us, below 1 uA after EN falls | dac_tran | 1 | 0.12 | 0.22 | 0.24 | 0.15 |
 
+The bits' step with EN held, as at the start of phase 2, overshoots to 2.14 mA 66 ns after the edge at tt, because the bit lines pull CAS down and with it the reference's cascode (failures/phase2-dac-overshoot.md, open). settle2_us does not show it.
+
 Codes 0 to 15 are printed as i_code0 to i_code15. At tt they step by 74.85 uA, from 0.0005 to 1122.5 uA.
 
 With 30 mismatch samples at tt (dac_block, `--samples 30`), dnl_lsb is 0.038 LSB at worst and inl_lsb 0.024 LSB, against 0.5. knee_pct stays within 1.21 to 1.44 and rout_pct within 0.69 to 0.83. The full scale spreads more: fs_err_pct runs from -3.5 to +2.6% with a sigma of 1.45%. That is a gain error from the reference, which has a fifth of a unit's area (40 um2 of mirror gate), so it does not show in DNL or INL. ibc_ua spans 4.71 to 5.34.

@@ -11,8 +11,20 @@ Found by the electrode sweep's transistor case 2 kOhm + 33 nF (model/sweep.py at
 
 ## Cause
 
-Not traced yet. The IBC dip points to the units' mirror gates (BIAS) being kicked up as the cascode gates switch on with the mirrors already biased, which phase 1 does not see because BIAS starts from ground there.
+A copy of benches/blocks/dac_tran.sp (DAC under stim_cascode, DT held at 1 V, tt, schematic) with a peak measure and probes added shows it in the DAC alone: with EN held high, the bits' rise at 8 us gives 2.14 mA 66 ns later, back within 1% at 0.45 us.
+
+| Time after the bits rise | DX current | BIAS | CAS | X (a unit) | C3 |
+|---|---|---|---|---|---|
+| before | 0 | 0.5734 V | 0.713 V | 0 | 0 |
+| 6 ns | 0 | 0.5784 V | 0.425 V | 0.003 V | 0.310 V |
+| 52 ns | 1.75 mA | 0.6053 V | 0.659 V | 0.041 V | 0.634 V |
+| 72 ns | 2.12 mA | 0.6039 V | 0.714 V | 0.087 V | 0.701 V |
+| 0.5 us | 1.12 mA | 0.5733 V | 0.712 V | 0.120 V | 0.712 V |
+
+The bit lines C0 to C3, grounded while off, carry the gates of fifteen 400 um cascodes. When they join CAS, CAS falls from 0.71 V to 0.43 V by charge sharing. The reference's cascode XRT takes its gate from the same CAS, so it nearly turns off, and IREF charges BIAS, the mirror gates, up by 32 mV before the follower restores CAS. The units run near weak inversion, where 32 mV almost doubles the current, until BIAS settles back. X stays near ground until after BIAS has risen, so the mirrors' gate-drain coupling is not the cause. In phase 1, EN and the bits rise together and BIAS starts from ground, so the same step comes up slowly instead.
+
+dac_tran reports this step only as settle2_us, the time to 1% (0.44 us at tt in stim_dac.md), with no limit, and no bench judges its peak, so no row caught it.
 
 ## Next
 
-A block run of the DAC under the cascode with EN held high and the bits stepped, as in the interphase, with BIAS, CAS and the units' X nodes probed; then either hold the cascode gates near CAS while off, or switch the bits with the mirror gates and keep the comparator's arming until the current has settled. Either change touches the drawn core or the switching sequence, so it goes to a fresh review first.
+Give the reference cascode XRT and the comparator's XIT a cascode line of their own, from a second follower on GATE that the bit lines never load, and add a block row on the peak current after the bits' step with EN held. The DAC is in the drawn core, so the change goes through the layout, and through a fresh review first.
