@@ -22,9 +22,9 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
 
 ## Results
 
-Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run, on commit 39717a7 (later commits change documents and signoff/pending keys only). That run was stopped at 10:05, 95 minutes in, before its verdict, so that a run of the final commit could start: core had ended in SIGNOFF PASS, and in stim the exit cases had reached tt and part of ss_cold, while the startup, fire_mismatch and fault runs had not started. Six exit cases at tt (POL 1, ways 2 to 4 and 6 to 8) had then run for over 20 minutes each, against about one minute in the previous CI run, and may run into the bench's time-out. benches/exits.sp has since gone back to the default reltol, with which one of those cases ends in about a minute (doc/failures/exits-reltol-slow.md). The figures are read from the runs that had ended, a cell is blank where none had, and 'not finished' marks a row with no run ended. pulse_rc took 2,175 to 2,691 s of ngspice a corner in that run. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. The logic's kit cells come from the kit's own layout, extracted. The pulse benches simulate the logic synthesised with TEST, TCLK and SCAN_EN tied low, as they drive them, which the Makefile proves equal to the whole netlist. The idle bench and the production test simulate the whole netlist, and the flow bench proves the routed netlist equal to it. The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
+Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run with an empty HOME, on commit 163ffe4 (later commits change documents, model/sweep.py, which CI does not run, and keys without a colon in signoff/pending). The run took 7,796 s on 8 cores, shared with an electrode sweep for part of it, and make printed no error; the longest simulation was pulse_rc at ff_hot, 3,810 s. core ends in SIGNOFF PASS: DRC and LVS clean, its extraction, core_full_scale, and its layout fault caught. stim ends in SIGNOFF OPEN: 37 of 41 rows met, the four missed (lv_rating, junction, channel_lv, exit_lv) all stand in signoff/pending, and its three faults (two in circuits, one in the logic) are caught. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. The logic's kit cells come from the kit's own layout, extracted. The pulse benches simulate the logic synthesised with TEST, TCLK and SCAN_EN tied low, as they drive them, which the Makefile proves equal to the whole netlist. The idle bench and the production test simulate the whole netlist, and the flow bench proves the routed netlist equal to it. The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
 
-Limits are the specification's. The rows channel_*, rest_grounded, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. The core's configuration ends in SIGNOFF PASS, with DRC and LVS clean and its layout fault caught. The channel's verdict and its faults (two in circuits, one in the logic) were still to come when this was written.
+Limits are the specification's. The rows channel_*, rest_grounded, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. signoff/pending also holds the open design findings that no row judges: the high-side switches' power-up order, the ground order beyond compliance, a second off sense for the high-side switches, the dummy after a one-clock rest, and the DAC's overshoot at the start of phase 2, which hands over early on 2 kOhm + 33 nF (doc/electrode_sweep.md).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -36,33 +36,40 @@ Limits are the specification's. The rows channel_*, rest_grounded, exit_*, start
 | inl | inl_lsb (LSB), 30 mismatch samples | 0.5 | 0.0078 to 0.033 |  |  |  | extracted core | met |
 | lv_rating | lv_max_v (V), kit cells included | 1.98 | 2.31 | 2.18 | 2.10 | 2.31 | extracted core, extracted kit cells | missed, pending |
 | channel_lv | lv_analog_max_v (V), channel devices | 1.98 | 1.93 | 1.73 | 1.72 | 2.14 | extracted core | missed, pending |
+| channel_hv_vgs | hv_vgs_analog_max_v (V), channel devices | 5.5 | 5.11 | 5.13 | 5.11 | 5.18 | extracted core | met |
+| channel_hv_vds | hv_vds_analog_max_v (V), channel devices | 10.5 | 9.55 | 9.03 | 9.02 | 10.0 | extracted core | met |
 | hv_vgs | hv_vgs_max_v (V) | 5.5 | 5.11 | 5.13 | 5.11 | 5.18 | extracted core | met |
 | hv_vds | hv_vds_max_v (V) | 10.5 | 9.55 | 9.03 | 9.02 | 10.0 | extracted core | met |
 | junction | fwd_max_v (V), kit cells included | 0.3 | 0.535 | 0.569 | 0.493 | 0.405 | extracted core, extracted kit cells | missed, pending |
 | channel_junction | fwd_analog_max_v (V), channel devices | 0.3 | 0.197 | 0.208 | 0.165 | 0.169 | extracted core | met |
-| net_charge | net_q_pct (%) | 1 | 0.00022 | 0.00011 | 7.1e-05 | 0.00034 | extracted core | met |
+| net_charge | net_q_pct (%) | 1 | 0.00022 | 0.00012 | 6.6e-05 | 0.00033 | extracted core | met |
 | fire | fire_v (V) | 0.1 to 0.25 | 0.153 | 0.167 | 0.181 | 0.137 | extracted core | met |
-| recover | recover_us (us) | 1 | 0.088 | 0.091 | 0.102 | 0.253 | extracted core | met |
+| recover | recover_us (us) | 1 | 0.087 | 0.104 | 0.106 | 0.275 | extracted core | met |
 | rest_grounded | rest_open_ns (ns) | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | idle | i_na (nA) | 100 | 6.99 |  |  |  | extracted core | met |
 | model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.748 | 0.682 | 0.785 | 0.850 | model against transistors, extracted core | met |
-| testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 6 | 6 | 8 | 5 | model against transistors, extracted core | missed, pending |
+| testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core | met |
 | logic_bench | logic failures (checks) | 0 | 0 |  |  |  | RTL and model | met |
 | logic_reset | logic reset_unknown (outputs) | 0 | 0 |  |  |  | RTL | met |
 | flow_drc | flow route_violations | 0 | 0 |  |  |  | routed logic | met |
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
-| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 |  |  | extracted core | met |
-| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.175 to 0.107 | -0.175 to 0.055 |  |  | extracted core | met |
-| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.84 | 1.64 to 1.66 |  |  | extracted core | met, pending |
-| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.06 to 5.13 | 5.23 to 5.29 |  |  | extracted core | met |
-| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.61 | 9.01 to 9.05 |  |  | extracted core | met |
-| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.226 to 0.231 |  |  | extracted core | met |
-| fire_mismatch | fire_v (V), 30 mismatch samples | 0.1 to 0.25 |  |  |  |  | schematic blocks | not finished |
-| startup_dac | settle_en_us (us) | 1 |  |  |  |  | schematic | not finished |
-| startup_dac_ramp | settle_ramp_us (us) | 11 |  |  |  |  | schematic | not finished |
-| startup_highside | leak_ua (uA), supplies together | 1 |  |  |  |  | schematic | not finished |
-| startup_highside_junction | fwd_analog_max_v (V), supplies together | 0.3 |  |  |  |  | schematic | not finished |
+| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 | -0.063 to -0.022 | -0.053 to -0.019 | extracted core | met |
+| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.176 to 0.07 | -0.176 to 0.054 | -0.207 to 0.042 | -0.188 to 0.122 | extracted core | met |
+| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.91 | 1.64 to 1.67 | 1.64 to 1.67 | 2.01 to 2.04 | extracted core | missed, pending |
+| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.07 to 5.14 | 5.23 to 5.31 | 5.11 to 5.14 | 5.10 to 5.17 | extracted core | met |
+| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.57 | 9.01 to 9.05 | 9.01 to 9.04 | 10.0 to 10.1 | extracted core | met |
+| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.222 to 0.230 | 0.143 to 0.167 | 0.169 to 0.273 | extracted core | met |
+| fire_mismatch | fire_v (V), 30 mismatch samples | 0.1 to 0.25 | 0.145 to 0.164 | 0.159 to 0.179 | 0.173 to 0.192 | 0.129 to 0.145 | schematic blocks | met |
+| startup_dac | settle_en_us (us) | 1 | 0.737 | 0.627 | 0.710 | 0.727 | schematic | met |
+| startup_dac_cascode | cascode_en_us (us), CAS after EN | 1 | 0.582 | 0.587 | 0.511 | 0.754 | schematic | met |
+| startup_dac_ramp | settle_ramp_us (us) | 11 | 8.29 | 9.84 | 9.14 | 7.09 | schematic | met |
+| startup_dac_ramp_cascode | cascode_ramp_us (us), CAS from the ramp | 11 | 8.66 | 9.82 | 9.30 | 8.42 | schematic | met |
+| startup_dac_ramp_state | ramp_match_pct (%), ramp against enable | 0.5 | 0 | 0 | 0 | 0 | schematic | met |
+| startup_highside | leak_ua (uA), supplies together | 1 | 0.047 to 0.068 | 0.047 to 0.067 | 0.049 to 0.069 | 0.048 to 0.069 | schematic | met |
+| startup_highside_report | on_max_v (V), ON0 and ON1, supplies together | 0.2 | 6.2e-07 | 8.4e-09 | 1.1e-06 | 5.3e-05 | schematic | met |
+| startup_highside_vgs | hv_vgs_analog_max_v (V), supplies together | 5.5 | 5 | 5 | 5 | 5 | schematic | met |
+| startup_highside_junction | fwd_analog_max_v (V), supplies together | 0.3 | 0.033 to 0.054 | 0.088 to 0.101 | 0.035 to 0.057 | 0.024 to 0.039 | schematic | met |
 | overhead | overhead_ua (uA), stretch | 120 | 33.9 |  |  |  | extracted core | met (stretch) |
 | idle_fast | i_na (nA), stretch | 1000 |  |  |  | 323 | extracted core | met (stretch) |
 

@@ -89,7 +89,7 @@ The count window comes from the model. The bench `testmode` (working tree of 202
 | ss_hot | 48 | 47 | 2.27 | 1 |
 | ff_hot | 40 | 39 | 1.88 | 1 |
 
-The model's window is 40 to 48 counts. The transistors count one fewer than the model at every corner, within the 2 counts that the row testmode allows, so a good part counts 38 to 50 with the dropout flag set, and that is the test's limit. A count of 127 with the flag clear means that the comparator never fired.
+The CI run that the README names gave the same counts at every corner. The model's window is 40 to 48 counts. The transistors count one fewer than the model at every corner, within the 2 counts that the row testmode allows, so a good part counts 38 to 50 with the dropout flag set, and that is the test's limit. A count of 127 with the flag clear means that the comparator never fired.
 
 ## Model
 
@@ -137,4 +137,4 @@ The README's table holds every row's figure at each corner, from `signoff run` o
 
 The channel benches use Gear integration, gmin at 1e-10 S, reltol at 1e-4 and a largest step of 100 ns (20 ns in the model's transistor pulse). The exit cases keep the default reltol and a largest step of 50 ns, because at 1e-4 six of them ran for over 20 minutes each (failures/exits-reltol-slow.md). Longer steps, gmin at its default or reltol at its default let registers of the extracted kit cells flip with no clock edge, or miss the comparator's edge (doc/failures: "Registers of the logic flipped on long time steps", model-agreement.md). The extraction sorts its capacitors, so every extraction gives the same netlist.
 
-In the CI run, pulse_rc took 2,175 to 2,691 s of ngspice a corner (ff_hot the longest), and the production test's transistor run about 40 minutes a corner, at 20 MHz on the whole logic. The pulse benches simulate the logic with the test pins tied low, 68 kit cells, because the whole logic of about 195 cells made every channel run 2.5 times slower (failures/whole-logic-slows-channel-runs.md). We estimate the stim run at about 11 CPU-hours from its parts, so a 2-core machine would need about six hours for `make test`, far beyond CI's 120 minutes. The production test's transistor runs and the 72 exit cases are the first to trim there.
+In the CI run that the README names (7,796 s on 8 cores, shared with an electrode sweep for part of it), pulse_rc took 2,896 to 3,810 s of ngspice a corner (ff_hot the longest), and the production test's transistor run 4,068 to 4,662 s a corner, at 20 MHz on the whole logic. The pulse benches simulate the logic with the test pins tied low, 68 kit cells, because the whole logic of about 195 cells made every channel run 2.5 times slower (failures/whole-logic-slows-channel-runs.md). We estimate the stim run at about 11 CPU-hours from its parts, so a 2-core machine would need about six hours for `make test`, far beyond CI's 120 minutes. The production test's transistor runs and the 72 exit cases are the first to trim there.

@@ -53,4 +53,4 @@ We ran benches/testmode_channel.sp, the whole channel with the core extracted an
 
 Expected at tt: 75 uA into 20 kOhm and 20 pF from TL at about 8.6 V gives a 1.5 V step and 3.75 V/us down to the 0.13 V threshold, about 1.9 us or 38 counts, plus two for the synchroniser.
 
-The deck now runs inside the testmode command bench, with reltol 1e-4 and the shift at 10.5 us. In the CI run it counted 43 at tt, 47 at ss_cold, 47 at ss_hot and 39 at ff_hot, each with the dropout flag set (README's table, row testmode).
+The deck now runs inside the testmode command bench, with reltol 1e-4 and the shift at 10.5 us. In the CI runs it counted 43 at tt, 47 at ss_cold, 47 at ss_hot and 39 at ff_hot, each with the dropout flag set, one count below the model at every corner (README's table, row testmode).
