@@ -50,6 +50,11 @@ def run_transistors(run_folder, folder, ohms, farads):
     if options not in body:
         raise chz.CharacteriseError("model/pulse_scaled.sp has no option line to replace")
     body = body.replace(options, ".option method=gear gmin=1e-10")
+
+    # one waveform file a case: the cases share their folder
+    if "write pulse_scaled.raw" not in body:
+        raise chz.CharacteriseError("model/pulse_scaled.sp has no write line to replace")
+    body = body.replace("write pulse_scaled.raw", f"write {name}.raw")
     source = os.path.join(folder, f"{name}.body")
     with open(source, "w") as file:
         file.write(body)
