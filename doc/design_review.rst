@@ -336,3 +336,73 @@ hand. The rule built stays as in finding 25.
        the interphase.
      - testmode at every corner; pulse_rc fire
 
+
+A third proposal for the one-clock rest of finding 31, to close T_G only after 32 rising CLK edges of unbroken
+rest and to hold it closed after any test stop until the next pulse, went to another fresh reader with the
+specification and the plan, who worked the cases by hand and ran nothing. We did not build it. The reader found
+it sound against finding 31 (the dummy floats through a one-clock rest, within 10 mV) and recommended instead a
+rule on the senses: T_G closes at rest once GON1 reports on and ON1 off, with a hold register for test stops.
+Findings 33, 38 and 40 also bear on the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - A pulse started soon after a test. A test stopped at count 127 leaves about 8.9 V on the dummy, which
+       drains through T_G with a time constant of 0.405 us once SWG1 grounds E1. A pulse 0.5 us later opens
+       T_G over 2.6 V and pulls TL to the junction clamp for about 1 us. This holds for the rule built as well.
+     - breaks junction, on a sequence no bench runs
+     - Open. The datasheet asks for 5 us from TEST or RST_N falling to the first pulse; the reader also
+       proposed 64 counts of SWG1 and T_G closed in DONE, and a lockout of the pulse logic.
+     - signoff/pending, pulse_after_test
+   * - 34
+     - At a test stop, SWG1 closing by the pulse logic's polarity could ground E1 before T_G conducts, with
+       37 mA through SWH1 and SWG1 while SWH1 opens.
+     - breaks junction, if the order followed a polarity of 1
+     - None needed as built: the polarity register clears while the test is active, so the stop makes E0
+       the active side, T_G closes at once, and SWG1 waits for ON1 off.
+     - logic bench cases test_reset_* and test_low_* (TL at -0.137 V at worst in the model); no transistor
+       run of a stop
+   * - 35
+     - Under the proposal, with CLK stopped after a reset, T_G stays open through the test's IDLE, so charge
+       left on the dummy (0.3 V) shortens the count by 1.6 counts.
+     - degrades the testmode margin
+     - The sequencer closes T_G itself in IDLE. As built, T_G is closed at rest at once.
+     - none; the proposal is not built
+   * - 36
+     - Under the proposal, the hold register has no reset, so T_G is unknown until the first pulse.
+     - breaks logic_reset
+     - Clear the hold in IDLE with E1 sensed grounded, set dominant.
+     - none; the proposal is not built
+   * - 37
+     - Under the proposal, the hold register is set from TCLK and cleared from CLK; built on CLK it never sets
+       in a test, and a decoded set can glitch.
+     - breaks junction, if built synchronously
+     - Set it asynchronously from one TCLK register bit; declare the clocks asynchronous in the flow.
+     - none; the proposal is not built
+   * - 38
+     - A pulse started while TEST is high and the sequencer is past IDLE: when TEST falls, the pulse logic
+       takes over mid-pulse with T_G open over a charged dummy.
+     - breaks junction, on misuse
+     - Open: the pulse logic should hold rest while the sequencer is past IDLE. The logic bench has no case
+       of STATE stepping during a test.
+     - signoff/pending, pulse_after_test
+   * - 39
+     - If the DX hold of finding 12 followed the DAC's enable, the preset would ground TL and the count
+       would be about 2.
+     - would block the test
+     - None needed: as finding 32, the hold conducts only while EN is low.
+     - testmode at every corner
+   * - 40
+     - An electrode on the pads during the test draws 7.2 mA through SWH1 and drops 1.6 V across it.
+     - blocks an in-circuit test
+     - The datasheet specifies the test with E0 and E1 open. The model's test bench had this fault itself,
+       with its default electrode on the pads; it counted 37 at tt instead of 44, shorter, where the reader
+       expected longer (failures/testmode-count.md).
+     - testmode at every corner, with +no_electrode in the model

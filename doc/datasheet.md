@@ -76,7 +76,7 @@ With TEST high and TCLK at 20 MHz, the sequencer (rtl/stim_test.sv) runs one fir
 | exit | 16 and ON1 | SWH1, T_D, DAC and bias off at once; T_G closes one count in | SWH1 reports off after at least 16 counts |
 | done | | SWG0, SWG1 and T_G closed | TEST low |
 
-In done, SCAN_OUT shows the dropout flag. Each rising TCLK edge with SCAN_EN high then shifts the next bit out, the count from bit 6 down, so the tester reads SCAN_OUT at the falling edges: the flag before the first shift and then seven count bits. A test reaches done within about 260 TCLK periods (13 us) of TEST rising. RST_N or TEST falling at any step stops the test at once, and the pulse logic's rest rules then ground the electrode with E0 as the active side and T_G closed at once. The result is lost, so the scan must come before TEST falls.
+In done, SCAN_OUT shows the dropout flag. Each rising TCLK edge with SCAN_EN high then shifts the next bit out, the count from bit 6 down, so the tester reads SCAN_OUT at the falling edges: the flag before the first shift and then seven count bits. A test reaches done within about 260 TCLK periods (13 us) of TEST rising. RST_N or TEST falling at any step stops the test at once, and the pulse logic's rest rules then ground the electrode with E0 as the active side and T_G closed at once. The result is lost, so the scan must come before TEST falls. Keep STATE at rest while TEST is high, and start no pulse within 5 us of TEST or RST_N falling: a test stopped late in its count leaves up to 9 V on the dummy, which drains through T_G with a time constant of 0.4 us once SWG1 grounds E1, and a pulse that opens T_G sooner pulls TL below ground. Both rules come from a review worked by hand (design_review.rst, findings 33 and 38); no bench runs either sequence yet (signoff/pending, pulse_after_test).
 
 Outside the test, T_D is open and T_G follows the pulse logic: closed at rest and open from the first edge of a pulse, so that the dummy floats on E1 and draws no current through the electrode. A rest of one clock between pulses leaves the dummy partly charged (signoff/pending, dummy_short_rest).
 
