@@ -35,26 +35,25 @@ def run_model(program, parameters, folder, ohms, farads, step_ns):
     return chz.figures(done.stdout, FIGURES)
 
 
+def replaced(body, old, new, what):
+    if old not in body:
+        raise chz.CharacteriseError(f"model/pulse_scaled.sp has no {what} line to replace")
+    return body.replace(old, new)
+
+
 def run_transistors(run_folder, folder, ohms, farads):
     name = f"sweep_{ohms:g}_{farads * 1e9:g}n".replace(".", "p")
     with open(os.path.join(ROOT, "model", "pulse_scaled.sp")) as file:
         body = file.read()
-    line = ".param relec=1k celec=3.3n phase=10u interphase=1u short=20u"
-    if line not in body:
-        raise chz.CharacteriseError("model/pulse_scaled.sp has no electrode line to replace")
-    body = body.replace(line, f".param relec={ohms:g} celec={farads:g} phase=100u interphase=10u short=200u")
+    body = replaced(body, ".param relec=1k celec=3.3n phase=10u interphase=1u short=20u",
+                    f".param relec={ohms:g} celec={farads:g} phase=100u interphase=10u short=200u", "electrode")
 
     # Run at ngspice's default reltol: at 1e-4, 1 kOhm + 10 nF stopped at the interphase with a timestep too small
     # (doc/failures/sweep-timestep.md).
-    options = ".option method=gear gmin=1e-10 reltol=1e-4"
-    if options not in body:
-        raise chz.CharacteriseError("model/pulse_scaled.sp has no option line to replace")
-    body = body.replace(options, ".option method=gear gmin=1e-10")
+    body = replaced(body, ".option method=gear gmin=1e-10 reltol=1e-4", ".option method=gear gmin=1e-10", "option")
 
     # one waveform file a case: the cases share their folder
-    if "write pulse_scaled.raw" not in body:
-        raise chz.CharacteriseError("model/pulse_scaled.sp has no write line to replace")
-    body = body.replace("write pulse_scaled.raw", f"write {name}.raw")
+    body = replaced(body, "write pulse_scaled.raw", f"write {name}.raw", "write")
     source = os.path.join(folder, f"{name}.body")
     with open(source, "w") as file:
         file.write(body)
