@@ -43,7 +43,7 @@ The block notes (stim_dac.md, stim_comp.md, stim_highside.md, stim_lowside.md, s
 
 ![One full-scale pulse on 1 kOhm + 33 nF at tt](pulse_rc_tt.png)
 
-The plot is `make pulse` on the working tree of 2026-12-21: pulse_rc at tt with the core extracted, drawn by tools/plot_pulse.py from the run's raw file. Its phase charges were 111.29 and 111.61 nC (q_err_pct 1.07). Phase 1 runs from 11 us, the interphase from 111 us and phase 2 from 121 us; the comparator hands E0 over to HVDD at 183 us, and the closing short follows from 221 us. The short spikes on the current at 11, 111, 183 and 221 us are the sequence's make-before-break overlaps: a ground switch and a high-side switch both hold the electrode until the sense of the one that made reports, and the electrode's resistor limits the current (7.7 mA for about 12 ns at 11 us). The bump at the start of phase 2 (121 us) is different: the DAC itself overshoots to 2.14 mA for about 100 ns (failures/phase2-dac-overshoot.md, open).
+The plot is `make pulse` on the working tree of 2026-12-21: pulse_rc at tt with the core extracted, drawn by tools/plot_pulse.py from the run's raw file. Its phase charges were 111.29 and 111.61 nC (q_err_pct 1.07). The logic takes phase 1 at the falling CLK edge at 10.5 us and turns SWH_R and the DAC on at 11 us; the interphase starts at 110.5 us, the DAC turns on again for phase 2 at 121 us, the comparator hands E0 over to HVDD at 183.1 us, and the closing short starts at 220.5 us. The spikes on the current come from the sequence's overlaps, which the electrode's resistor limits: at 11.0 us (-7.7 mA for 11 ns) and at 183.1 us (7.7 mA for 20 ns) a ground switch still holds the terminal that a high-side switch has just taken, until the sense reports; from 110.5 us (-5.3 mA, decaying over 0.5 us) SWG_A has closed while SWH_R opens; and at 220.5 us (-5.1 mA for about 1 ns) SWG_A closes at once while SWH_A opens. The bump at the start of phase 2 (121.06 to 121.13 us) is different: the DAC itself overshoots to 2.14 mA (failures/phase2-dac-overshoot.md, open). We read these from the run's raw file, with 1.6 mA as the mark of a spike.
 
 The logic samples STATE on the falling edge of CLK. A switch that opens does so at once, and a switch that closes waits for the next rising edge, except where a sense hands one switch to the next. A is the active electrode and R the return.
 
