@@ -36,18 +36,34 @@ module stim_ctrl (
     logic [1:0] next_phase;
     logic       pol;
     logic [3:0] code;
+    logic       next_aborted;
 
-    assign legal      = (STATE == seen) || (STATE == seen + 2'd1);
-    assign next_phase = (legal && !aborted) ? STATE : REST;
+    assign legal        = (STATE == seen) || (STATE == seen + 2'd1);
+    assign next_phase   = (legal && !aborted) ? STATE : REST;
+    assign next_aborted = (aborted || !legal) && STATE != REST;
 
-    always_ff @(negedge CLK or negedge RST_N)
+    // CLOCK GATES
+    // The registers take an edge only when one of them is to change, so that 15 registers do not toggle at
+    // 1 MHz through a 100 us phase. The sampling registers keep the falling edge of CLK through its inverse,
+    // because the kit's clock gates pass rising edges only.
+    logic clock_n, sample_enable, sample_clock, load_enable, load_clock, close_enable, close_clock;
+
+    assign clock_n = !CLK;
+
+    stim_clock_gate sample_gate (.CLK(clock_n), .GATE(sample_enable), .GCLK(sample_clock));
+    stim_clock_gate load_gate   (.CLK(clock_n), .GATE(load_enable),   .GCLK(load_clock));
+    stim_clock_gate close_gate  (.CLK(CLK),     .GATE(close_enable),  .GCLK(close_clock));
+
+    assign sample_enable = STATE != seen || next_phase != phase || next_aborted != aborted;
+
+    always_ff @(posedge sample_clock or negedge RST_N)
         if (!RST_N) begin
             seen    <= REST;
             phase   <= REST;
             aborted <= 1'b0;
         end else begin
             seen    <= STATE;
-            aborted <= (aborted || !legal) && STATE != REST;
+            aborted <= next_aborted;
             phase   <= next_phase;
         end
 
@@ -58,11 +74,13 @@ module stim_ctrl (
 
     assign released = (!RST_N && !ON0 && !ON1 && !GON0 && !GON1) || TEST_ACTIVE;
 
-    always_ff @(negedge CLK or posedge released)
+    assign load_enable = RST_N && phase == REST && next_phase == PHASE1;
+
+    always_ff @(posedge load_clock or posedge released)
         if (released) begin
             pol  <= 1'b0;
             code <= 4'b0000;
-        end else if (RST_N && phase == REST && next_phase == PHASE1) begin
+        end else begin
             pol  <= POL;
             code <= CODE;
         end
@@ -81,10 +99,14 @@ module stim_ctrl (
     // Opening follows the falling edge at once; closing waits for the next rising edge. SWD_A and the
     // ground switches are the exceptions below.
     logic [4:0] closed;
+    logic [4:0] wanted;
 
-    always_ff @(posedge CLK or negedge RST_N)
+    assign wanted       = {want_h_return, want_d_active, want_d_return, want_dac, want_bias};
+    assign close_enable = closed != wanted;
+
+    always_ff @(posedge close_clock or negedge RST_N)
         if (!RST_N) closed <= '0;
-        else        closed <= {want_h_return, want_d_active, want_d_return, want_dac, want_bias};
+        else        closed <= wanted;
 
     // HANDOVER
     logic armed, fired, fire_set, fire_clear;
@@ -98,11 +120,11 @@ module stim_ctrl (
     assign fire_set   = CMP && armed;
     assign fire_clear = !armed && !on_active;
 
-    // The comparator clocks the handover register, so the handover waits for no edge of CLK. A comparator
-    // already high when PHASE2 arms it gives the edge through fire_set.
-    always_ff @(posedge fire_set or posedge fire_clear)
-        if (fire_clear) fired <= 1'b0;
-        else            fired <= 1'b1;
+    // The comparator sets the handover latch through fire_set, so the handover waits for no edge of CLK. The
+    // latch takes a level, not an edge, so a comparator already high when PHASE2 arms it sets it too.
+    always_latch
+        if (fire_clear)    fired <= 1'b0;
+        else if (fire_set) fired <= 1'b1;
 
     // SWITCH DRIVES
     logic h_active, h_return, d_active, d_return, g_active, g_return, dac_on, bias_on;
