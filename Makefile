@@ -8,7 +8,7 @@ RTL      := rtl/stim_ctrl.sv rtl/stim_test.sv rtl/stim_logic.sv
 PULSE_MINUTES := 15 to 25
 export TMPDIR := /tmp
 
-.PHONY: all logic pulse test tools-test signoff resets crossed clean layout flow sweep
+.PHONY: all logic cosim pulse test tools-test signoff resets crossed clean layout flow sweep
 
 all: logic
 
@@ -33,7 +33,7 @@ $(BUILD)/layout/stim_core.spice: $(BUILD)/layout/stim_core.gds layout/extract.tc
 	$(PYTHON) tools/merged_fingers.py $(BUILD)/layout/extract/stim_core.spice $@
 
 # LOGIC
-logic: $(BUILD)/logic/stim_logic.spice $(BUILD)/logic/stim_logic_pulse.spice
+logic: $(BUILD)/logic/stim_logic.spice $(BUILD)/logic/stim_logic_pulse.spice cosim
 
 $(BUILD)/logic/stim_logic.json: $(RTL)
 	mkdir -p $(BUILD)/logic
@@ -82,6 +82,32 @@ $(BUILD)/logic/stim_logic_pulse.spice: $(BUILD)/logic/stim_logic_pulse.json $(BU
 	    { echo "signoff/stim.toml has no extracted entry for $$cell (tools/kit_cells.py)"; exit 1; }; \
 	done
 	$(PYTHON) tools/gate_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --top stim_logic --liberty $(LIBERTY)
+
+# LOGIC EVENT-DRIVEN IN THE CHANNEL BENCHES
+# exits, pulse_r and the model and testmode benches run each gate netlist in Icarus inside ngspice (d_cosim), between
+# kit cells that receive every input and drive every output. The kit's functional models run with UNIT_DELAY empty,
+# in zero time: tools/cosim_netlist.py gives the logic's delay to the d_cosim device instead.
+# ngspice's operating point sees the logic's outputs before Icarus has run, so the subcircuit returns each output
+# that is high at rest inverted. The rest state is read with each gate sense following its switch's gate.
+COSIM_SENSES := --follow ON0=H0 --follow ON1=H1 --follow GON0=G0 --follow GON1=G1
+KIT_VERILOG := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+cosim: $(BUILD)/logic/stim_logic_pulse_cosim.spice $(BUILD)/logic/stim_logic_cosim.spice
+
+# The whole netlist's Verilog comes from the pulse netlist's rule.
+$(BUILD)/logic/stim_logic.v: $(BUILD)/logic/stim_logic_pulse.spice
+
+$(BUILD)/logic/%_cosim.spice: $(BUILD)/logic/%.spice $(BUILD)/logic/%.v tools/cosim_netlist.py tools/gate_netlist.py signoff/stim.toml
+	$(PYTHON) tools/cosim_netlist.py $(BUILD)/logic/$*.json $(HD)/spice/sky130_fd_sc_hd.spice $(LIBERTY) --top stim_logic \
+	  --gate-verilog $(BUILD)/logic/$*.v --gate-spice $(BUILD)/logic/$*.spice --kit-verilog $(KIT_VERILOG) \
+	  --define FUNCTIONAL --define UNIT_DELAY= $(COSIM_SENSES) \
+	  --program $(BUILD)/logic/$*_cosim.vvp --program-in-deck '$$ROOT/$(BUILD)/logic/$*_cosim.vvp' \
+	  --verilog $(BUILD)/logic/$*_cosim.v --spice $@
+	@for cell in $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $@ | sort -u); do \
+	  grep -A1 "^name = \"$$cell\"" signoff/stim.toml | grep -q '^parasitics = "c"' && \
+	    test $$(grep -o "\"$$cell\"" signoff/stim.toml | wc -l) -eq 3 || \
+	    { echo "signoff/stim.toml does not list $$cell extracted and in the model and testmode benches"; rm -f $@; exit 1; }; \
+	done
 
 # LOGIC IN THE KIT'S STOCK OPENROAD FLOW: routed in build/flow, timed at the slow and fast corners, proven
 # equivalent to the netlist above

@@ -2,7 +2,7 @@ Whole channel: one way into rest from a charged 1 kOhm + 33 nF electrode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
 * the logic with TEST, TCLK and SCAN_EN tied low, as driven here (Makefile, proven equal to the whole netlist)
-.include ../build/logic/stim_logic_pulse.spice
+.include ../build/logic/stim_logic_pulse_cosim.spice
 .param vdd=1.8 hvdd=9.5
 
 * case
@@ -88,6 +88,8 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .control
 set filetype=binary
+* ngspice cuts trtol to 1 in a deck with XSPICE devices (the logic's bridges); keep the default 7
+set xtrtol=7
 run
 
 * terminal extremes

@@ -2,7 +2,7 @@ Whole channel: full scale into 6.2 kOhm with 10 us phases
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
 * the logic with TEST, TCLK and SCAN_EN tied low, as driven here (Makefile, proven equal to the whole netlist)
-.include ../build/logic/stim_logic_pulse.spice
+.include ../build/logic/stim_logic_pulse_cosim.spice
 .param vdd=1.8 hvdd=9.0
 
 * pulse timing: STATE moves 50 ns after a rising edge of CLK
@@ -52,6 +52,11 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 * Gear integration and step limits, as in pulse_rc
 .option method=gear gmin=1e-10 reltol=1e-4
 .tran 50n {tend} 0 100n
+
+* ngspice cuts trtol to 1 in a deck with XSPICE devices (the logic's bridges); keep the default 7
+.control
+set xtrtol=7
+.endc
 
 * settled current of each phase
 .meas tran i1 avg par('-i(vsense)') from={t1+4u} to={t2}

@@ -1,7 +1,7 @@
 Whole channel: production test into the dummy electrode at code 1, result shifted out
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
-.include ../build/logic/stim_logic.spice
+.include ../build/logic/stim_logic_cosim.spice
 .param vdd=1.8 hvdd=9.5
 
 * Run the test at HVDD 9.0 V whatever the corner's hvdd: the expected count is set at 9.0 V.
@@ -58,6 +58,11 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 * edges at tt and the test never started (doc/failures/testmode_channel-flops-at-tt.md).
 .option method=gear gmin=1e-10 reltol=1e-4 klu
 .tran 1n {tend} 0 50n
+
+* ngspice cuts trtol to 1 in a deck with XSPICE devices (the logic's bridges); keep the default 7
+.control
+set xtrtol=7
+.endc
 
 * scan-out: the flag before the first shift, then count[6] down to count[0], each at a falling edge of TCLK
 .meas tran scan0 find v(scan_out) at={tsample}

@@ -14,9 +14,11 @@ ROOT = chz.ROOT
 RTL = ["rtl/stim_ctrl.sv", "rtl/stim_test.sv", "rtl/stim_logic.sv"]
 CHANNEL = ["cells/stim_channel.spice"]
 # The pulse runs drive TEST, TCLK and SCAN_EN low and simulate the logic synthesised with them tied low, which the
-# Makefile proves equal to the whole netlist; the production test simulates the whole netlist.
-PULSE_LOGIC = "build/logic/stim_logic_pulse.spice"
-TEST_LOGIC = "build/logic/stim_logic.spice"
+# Makefile proves equal to the whole netlist; the production test simulates the whole netlist. Both run in Icarus
+# between kit cells (tools/cosim_netlist.py).
+PULSE_LOGIC = "build/logic/stim_logic_pulse_cosim.spice"
+TEST_LOGIC = "build/logic/stim_logic_cosim.spice"
+COSIM_PROGRAM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
 
 # The series-RC electrode scaled ten times in time: 1 kOhm + 3.3 nF with 10 us phases sees the voltages of
 # 1 kOhm + 33 nF with 100 us phases.
@@ -126,9 +128,30 @@ def run_model(env, top, parameters, plusargs, names):
 
 
 # TRANSISTORS
-def channel_lines(logic):
-    """The channel's own subcircuit without its includes, whose blocks come from the run's netlist."""
-    lines = [f".include {os.path.join(ROOT, logic)}"]
+def logic_lines(logic, folder):
+    """The logic's subcircuit, its Icarus program linked into the run's folder.
+
+    ngspice lowers the case of a path in sim_args, so the deck names a link of its own there."""
+    with open(os.path.join(ROOT, logic)) as file:
+        text = file.read()
+
+    def link(match):
+        program = os.path.join(ROOT, match[2])
+        if not os.path.isfile(program):
+            raise chz.CharacteriseError(f"{logic}: no Icarus program {match[2]} (make logic)")
+        name = "cosim_" + re.sub(r"[^a-z0-9_.]", "_", os.path.basename(program).lower())
+        place = os.path.join(folder, name)
+        if os.path.lexists(place):
+            os.remove(place)
+        os.symlink(program, place)
+        return f"{match[1]}./{name}{match[3]}"
+
+    return COSIM_PROGRAM.sub(link, text).splitlines()
+
+
+def channel_lines(logic, folder):
+    """The logic and the channel's own subcircuit without its includes, whose blocks come from the run's netlist."""
+    lines = logic_lines(logic, folder)
     for path in CHANNEL:
         with open(os.path.join(ROOT, path)) as file:
             lines += [line.rstrip("\n") for line in file if not line.lower().startswith(".include")]
@@ -150,7 +173,7 @@ def deck_body(path, folder):
 def run_transistors(env, name, deck_path, names, logic):
     folder = env["SIGNOFF_DIR"]
     deck = chz.write_deck(folder, name, "Whole channel on transistors", [deck_body(deck_path, folder)], env["SIGNOFF_HEADER"],
-                          env["SIGNOFF_NETLIST"], channel_lines(logic))
+                          env["SIGNOFF_NETLIST"], channel_lines(logic, folder))
     return chz.figures(chz.run_ngspice(deck, folder), names)
 
 

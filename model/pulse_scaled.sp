@@ -52,6 +52,8 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 .tran 10n {tend} 0 20n
 
 .control
+* ngspice cuts trtol to 1 in a deck with XSPICE devices (the logic's bridges); keep the default 7
+set xtrtol=7
 save i(vsense) v(e0) v(e1) v(xchan.cmp) v(xchan.en) v(xchan.b0) v(xchan.h0) v(xchan.h1) v(xchan.g0) v(xchan.g1) v(xchan.on1) v(xchan.dx)
 run
 write pulse_scaled.raw

@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Write the kit cells of the logic's netlists into signoff/stim.toml: their [[cell]] entries and the command benches' cell lists."""
 
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cosim_netlist import BUFFER  # noqa: E402
 
 BENCHES = ("model", "testmode")
 BLOCKS = ["stim_core", "stim_highside", "stim_comp", "stim_dummy"]
@@ -21,10 +25,12 @@ def cell_list(names):
 
 
 def main(config, *stats):
-    cells = sorted(set(cell for stat in stats for cell in re.findall(r"sky130_fd_sc_hd__[a-z0-9_]+", open(stat).read())))
+    cells = set(cell for stat in stats for cell in re.findall(r"sky130_fd_sc_hd__[a-z0-9_]+", open(stat).read()))
     if not cells:
         print("kit_cells: no kit cell in " + ", ".join(stats), file=sys.stderr)
         return 1
+    # the cells that receive and drive the event-driven logic in the channel benches
+    cells = sorted(cells | {BUFFER})
     text = open(config).read()
     start, end = text.find("# KIT CELLS OF THE LOGIC"), text.find("# CHANNEL BENCHES")
     if start < 0 or end < start:

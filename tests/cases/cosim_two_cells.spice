@@ -1,0 +1,2 @@
+.subckt top IN BUS0 BUS1 SPARE OUT AND LVDD GND
+.ends
