@@ -85,8 +85,8 @@ $(BUILD)/logic/stim_logic_pulse.spice: $(BUILD)/logic/stim_logic_pulse.json $(BU
 
 # LOGIC EVENT-DRIVEN IN THE CHANNEL BENCHES
 # exits, pulse_r and the model and testmode benches run each gate netlist in Icarus inside ngspice (d_cosim), between
-# kit cells that receive every input and drive every output. The kit's functional models run with UNIT_DELAY empty,
-# in zero time: tools/cosim_netlist.py gives the logic's delay to the d_cosim device instead.
+# kit cells that receive every input and drive every output. The kit's functional models run with UNIT_DELAY empty:
+# tools/cosim_netlist.py gives each cell's output the typical Liberty delay at its load instead.
 # ngspice's operating point sees the logic's outputs before Icarus has run, so the subcircuit returns each output
 # that is high at rest inverted. The rest state is read with each gate sense following its switch's gate.
 COSIM_SENSES := --follow ON0=H0 --follow ON1=H1 --follow GON0=G0 --follow GON1=G1
@@ -94,12 +94,9 @@ KIT_VERILOG := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
 cosim: $(BUILD)/logic/stim_logic_pulse_cosim.spice $(BUILD)/logic/stim_logic_cosim.spice
 
-# The whole netlist's Verilog comes from the pulse netlist's rule.
-$(BUILD)/logic/stim_logic.v: $(BUILD)/logic/stim_logic_pulse.spice
-
-$(BUILD)/logic/%_cosim.spice: $(BUILD)/logic/%.spice $(BUILD)/logic/%.v tools/cosim_netlist.py tools/gate_netlist.py signoff/stim.toml
+$(BUILD)/logic/%_cosim.spice: $(BUILD)/logic/%.spice $(BUILD)/logic/%.json tools/cosim_netlist.py tools/gate_netlist.py signoff/stim.toml
 	$(PYTHON) tools/cosim_netlist.py $(BUILD)/logic/$*.json $(HD)/spice/sky130_fd_sc_hd.spice $(LIBERTY) --top stim_logic \
-	  --gate-verilog $(BUILD)/logic/$*.v --gate-spice $(BUILD)/logic/$*.spice --kit-verilog $(KIT_VERILOG) \
+	  --gate-spice $(BUILD)/logic/$*.spice --kit-verilog $(KIT_VERILOG) \
 	  --define FUNCTIONAL --define UNIT_DELAY= $(COSIM_SENSES) \
 	  --program $(BUILD)/logic/$*_cosim.vvp --program-in-deck '$$ROOT/$(BUILD)/logic/$*_cosim.vvp' \
 	  --verilog $(BUILD)/logic/$*_cosim.v --spice $@

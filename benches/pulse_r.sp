@@ -49,8 +49,9 @@ RLOAD load e1 6.2k
 
 XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 test tclk scan_en scan_out stim_channel
 
-* Gear integration and step limits, as in pulse_rc
-.option method=gear gmin=1e-10 reltol=1e-4
+* Gear integration and step limits as in pulse_rc, at the default reltol: with the logic in Icarus, 1e-4 took
+* 226 s of ngspice to reach phase 1 at ss_hot and stopped there with "timestep too small" (doc/cosim.md)
+.option method=gear gmin=1e-10
 .tran 50n {tend} 0 100n
 
 * ngspice cuts trtol to 1 in a deck with XSPICE devices (the logic's bridges); keep the default 7

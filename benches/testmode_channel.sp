@@ -54,9 +54,9 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 * Gear integration and gmin as in pulse_rc, with steps of at most one TCLK period; the source's corners are
 * breakpoints, so every 2 ns edge is resolved
-* Hold reltol to 1e-4: at the default, the extracted flip-flops of the test logic lost their state on the 20 MHz
-* edges at tt and the test never started (doc/failures/testmode_channel-flops-at-tt.md).
-.option method=gear gmin=1e-10 reltol=1e-4 klu
+* Keep reltol at its default: the logic runs in Icarus, so no extracted flip-flop can lose its state
+* (doc/failures/testmode_channel-flops-at-tt.md), and at 1e-4 the run stopped with "timestep too small" at 3.9 us.
+.option method=gear gmin=1e-10 klu
 .tran 1n {tend} 0 50n
 
 * ngspice cuts trtol to 1 in a deck with XSPICE devices (the logic's bridges); keep the default 7

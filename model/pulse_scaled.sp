@@ -47,8 +47,8 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .csparam t1c={t1} t2c={t2} t3c={t3} t4c={t4} vddc={vdd} hvddc={hvdd}
 
-* integration settings of the channel benches
-.option method=gear gmin=1e-10 reltol=1e-4
+* integration settings of pulse_r, at the default reltol with the logic in Icarus (doc/cosim.md)
+.option method=gear gmin=1e-10
 .tran 10n {tend} 0 20n
 
 .control

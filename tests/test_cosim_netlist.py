@@ -16,7 +16,6 @@ def run(tmp_path, json_path=None, lib="cosim_kit.lib", gate_spice="cosim_two_cel
     out = {name: tmp_path / name for name in ("top_cosim.v", "top_cosim.vvp", "top_cosim.spice")}
     done = subprocess.run([sys.executable, TOOL, str(json_path or os.path.join(CASES, "cosim_two_cells.json")),
                            os.path.join(CASES, "cosim_kit.spice"), os.path.join(CASES, lib), "--top", "top",
-                           "--gate-verilog", os.path.join(CASES, "cosim_two_cells.v"),
                            "--gate-spice", os.path.join(CASES, gate_spice), "--kit-verilog", os.path.join(CASES, kit_verilog),
                            "--program", str(out["top_cosim.vvp"]), "--program-in-deck", "./top_cosim.vvp",
                            "--verilog", str(out["top_cosim.v"]), "--spice", str(out["top_cosim.spice"]), *extra],
@@ -57,12 +56,23 @@ def test_loads_follow_the_liberty(tmp_path):
     assert out["top_cosim.vvp"].exists()
 
 
+def test_cell_delays_follow_the_liberty(tmp_path):
+    done, texts, _ = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = texts["top_cosim.v"].splitlines()
+    # nand2 into 1.5 fF at 50 ps: the larger of the rise of its B arc and the fall of its A arc
+    assert "  assign #0.314 n5 = n5_cell;" in lines
+    # the inverters drive nothing: held at the table's first load
+    assert "  assign #0.034 n6 = n6_cell;" in lines
+    assert any(line.startswith("  sky130_fd_sc_hd__nand2_1 cell0 (.A(n2), .B(n4), .Y(n5_cell));") for line in lines)
+
+
 def test_vectors_keep_port_order(tmp_path):
     done, texts, _ = run(tmp_path)
     assert done.returncode == 0, done.stderr
     verilog = texts["top_cosim.v"]
     assert "module stim_logic_cosim (input [0:2] in, output [0:1] out);" in verilog
-    assert ".IN(in[0])" in verilog and ".BUS({in[2], in[1]})" in verilog and ".SPARE()" in verilog
+    assert ".IN(applied[0])" in verilog and ".BUS({applied[2], applied[1]})" in verilog and ".SPARE()" in verilog
     assert ".OUT(result[0])" in verilog and ".AND(result[1])" in verilog
     assert verilog.startswith("`timescale")
     spice = texts["top_cosim.spice"]
@@ -97,7 +107,7 @@ def test_ngspice_runs_the_logic_with_its_delay(tmp_path):
         "cosim case", ".param vdd=1.8", ".include top_cosim.spice", f".include {os.path.join(CASES, 'cosim_kit.spice')}",
         "vlvdd lvdd 0 {vdd}", "vin in 0 pwl(0 0 10n 0 10.1n 1.8)", "vbus0 bus0 0 0",
         "vbus1 bus1 0 pwl(0 0 20n 0 20.1n 1.8)", "rspare spare 0 1k",
-        "xtop in bus0 bus1 spare out and lvdd 0 top", ".tran 0.1n 40n 0 0.1n",
+        "xtop in bus0 bus1 spare out and lvdd 0 top", ".tran 1p 40n 0 5p",
         ".control", "run", "let out_start = out[0]", "let and_start = and[0]",
         "meas tran out_fall when v(out)=0.9 fall=1", "meas tran and_rise when v(and)=0.9 rise=1",
         "meas tran out_rises when v(out)=0.9 rise=1",
@@ -109,9 +119,10 @@ def test_ngspice_runs_the_logic_with_its_delay(tmp_path):
     values = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)", log))
     # the operating point holds the logic at rest: OUT high through the inverting bridge
     assert abs(float(values["out_start"]) - 1.8) < 1e-3 and abs(float(values["and_start"])) < 1e-3
-    # BUS1 crosses 0.9 V at 20.05 ns; the logic adds 1 ps, 300 ps and half a 50 ps ramp
-    assert 20.30e-9 < float(values["out_fall"]) < 20.45e-9
-    assert 20.30e-9 < float(values["and_rise"]) < 20.45e-9
+    # BUS1 crosses 0.9 V at 20.05 ns; the logic adds 1 ps, the nand's 314 ps, d_cosim's 200 to 300 ps (a third less
+    # where it cuts the analog step back) and half a 50 ps ramp; AND follows through the inverter's 34 ps
+    assert 20.590e-9 < float(values["out_fall"]) < 20.695e-9
+    assert 20.625e-9 < float(values["and_rise"]) < 20.730e-9
     assert "out_rises" not in values
 
 

@@ -24,10 +24,15 @@ MOST_BITS = 32
 BRIDGE_DELAY = "1p"
 RAMP = "50p"
 
-# The logic runs in zero time in Icarus, and every output follows its cause by this delay, about the typical clock to
-# Q of dfrtp_1 and dfrtn_1. Keep delays out of Icarus: an output that it schedules later than its cause reaches
-# ngspice behind the analog time, which then cuts the step back and stops with "time reversal" or "timestep too
-# small".
+# Each cell's output in Icarus follows its inputs by the typical Liberty's delay at its load and this input slew (ns).
+SLEW = 0.05
+
+# The wrapper holds the outputs at their rest levels for this long (ns), while the delayed nets settle.
+SETTLE = 5
+
+# d_cosim holds each output back this long. An output that Icarus schedules after its cause may reach ngspice behind
+# the analog time; d_cosim then cuts the analog step back to a third of this delay after the output, and 33 ps there
+# still failed in the production test (doc/failures/cosim-time-reversal.md).
 LOGIC_DELAY = "300p"
 
 
@@ -56,6 +61,44 @@ def input_capacitance(text):
             if value:
                 pins.setdefault(pin[1], float(value[1]) * unit)
         found[cell[1].lower()] = pins
+    return found
+
+
+def liberty_delays(text):
+    """{cell: (rise tables, fall tables)} from a Liberty file; a table is (slews, loads, values), in its own units."""
+    found = {}
+    number = r"[-+\d.eE]+"
+    for cell in re.finditer(r"(?s)\bcell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)(?=\bcell\s*\(|\Z)", text):
+        tables = {"rise": [], "fall": []}
+        for table in re.finditer(r"\bcell_(rise|fall)\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*\"([^\"]*)\"\s*\)\s*;"
+                                 r"\s*index_2\s*\(\s*\"([^\"]*)\"\s*\)\s*;\s*values\s*\(([^)]*)\)", cell[2]):
+            slews = [float(value) for value in re.findall(number, table[2])]
+            loads = [float(value) for value in re.findall(number, table[3])]
+            rows = [[float(value) for value in re.findall(number, row)] for row in re.findall(r"\"([^\"]*)\"", table[4])]
+            if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+                raise NetlistError(f"a cell_{table[1]} table of {cell[1]} does not match its indexes")
+            tables[table[1]].append((slews, loads, rows))
+        found[cell[1].lower()] = (tables["rise"], tables["fall"])
+    return found
+
+
+def interpolate(points, values, x):
+    """Piecewise-linear in x over ascending points, held at the ends."""
+    if x <= points[0]:
+        return values[0]
+    for index in range(1, len(points)):
+        if x <= points[index]:
+            share = (x - points[index - 1]) / (points[index] - points[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def table_delay(tables, slew, load):
+    """The largest delay of the tables at this input slew and load; 0 for a cell with none (a tie cell)."""
+    found = 0.0
+    for slews, loads, rows in tables:
+        column = [interpolate(loads, row, load) for row in rows]
+        found = max(found, interpolate(slews, column, slew))
     return found
 
 
@@ -129,16 +172,65 @@ def plan(netlist, liberty, top):
         raise NetlistError("two ports give the same SPICE label: " + ", ".join(sorted({x for x in labels if labels.count(x) > 1})))
     if len({bit[2] for bit in outputs}) != len(outputs):
         raise NetlistError("two output ports share one net; give each a driver of its own")
+    if not re.search(r"time_unit\s*:\s*\"?1ns\"?\s*;", liberty):
+        raise NetlistError("the Liberty file's time_unit is not 1ns")
+    delays = liberty_delays(liberty)
     return {"top": top, "module": module, "inputs": inputs, "outputs": outputs, "load": total,
-            "own": capacitance[BUFFER]["A"]}
+            "own": capacitance[BUFFER]["A"], "delays": delays, "unit": liberty_units(liberty)}
+
+
+def timed_netlist(design):
+    """The gate netlist as Verilog, each cell's outputs delayed by its Liberty delay at the load on them."""
+    module, top = design["module"], design["top"]
+    declarations, body = [], []
+    for port, info in module["ports"].items():
+        width = len(info["bits"])
+        declarations.append(f"  {info['direction']} {f'[{width - 1}:0] ' if width > 1 else ''}{verilog_name(port)};")
+        for index, bit in enumerate(info["bits"]):
+            end = f"{verilog_name(port)}{f'[{index}]' if width > 1 else ''}"
+            body.append(f"  assign n{bit} = {end};" if info["direction"] == "input" else f"  assign {end} = n{bit};")
+    nets = sorted({bit for info in module["ports"].values() for bit in info["bits"]}
+                  | {bit for cell in module["cells"].values() for bits in cell["connections"].values() for bit in bits
+                     if not isinstance(bit, str)})
+    declarations += [f"  wire n{bit};" for bit in nets]
+    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"].lower()
+        if kind not in design["delays"]:
+            raise NetlistError(f"cell {name} is a {cell['type']}, which the Liberty file does not define")
+        directions = cell.get("port_directions")
+        if not directions:
+            raise NetlistError(f"cell {name} has no port directions in the JSON netlist")
+        pins = []
+        for pin, bits in sorted(cell["connections"].items()):
+            if len(bits) != 1:
+                raise NetlistError(f"pin {pin} of cell {name} has {len(bits)} bits")
+            bit = bits[0]
+            if isinstance(bit, str):
+                if bit not in "01":
+                    raise NetlistError(f"pin {pin} of cell {name} is tied to {bit}")
+                pins.append(f".{pin}(1'b{bit})")
+            elif directions.get(pin) == "output":
+                rise, fall = (table_delay(tables, SLEW, design["load"].get(bit, 0.0) / design["unit"])
+                              for tables in design["delays"][kind])
+                declarations.append(f"  wire n{bit}_cell;")
+                pins.append(f".{pin}(n{bit}_cell)")
+                # One delay for both edges: with two, a change passes through unknown, which the bridge would see.
+                body.append(f"  assign #{max(rise, fall):.3f} n{bit} = n{bit}_cell;")
+            else:
+                pins.append(f".{pin}(n{bit})")
+        body.append(f"  {cell['type']} cell{index} ({', '.join(pins)});")
+    ports = ", ".join(verilog_name(port) for port in module["ports"])
+    return "\n".join(["`timescale 1ns / 1ps", "", f"module {verilog_name(top)} ({ports});", *declarations, "", *body,
+                      "endmodule", ""])
 
 
 # WRAPPER
 def wrapper(design, rest):
-    """The wrapper: one input and one output vector; outputs high at rest leave it inverted (see spice)."""
+    """The timed netlist and the wrapper: one input and one output vector; outputs high at rest leave it inverted
+    (see spice)."""
     inputs, outputs = design["inputs"], design["outputs"]
     connections = {}
-    for vector, group in (("in", inputs), ("result", outputs)):
+    for vector, group in (("applied", inputs), ("result", outputs)):
         for position, (_, _, _, port, index) in enumerate(group):
             connections.setdefault(port, {})[index] = f"{vector}[{position}]"
     ports = []
@@ -153,25 +245,31 @@ def wrapper(design, rest):
                 raise NetlistError(f"port {port} reaches cells with some of its bits only")
             ports.append(f"    .{verilog_name(port)}({{{', '.join(reversed(wires))}}})")
     width = len(outputs)
-    lines = ["`timescale 1ns / 1ps", "",
+    lines = [timed_netlist(design),
              f"module {WRAPPER} (input [0:{len(inputs) - 1}] in, output [0:{width - 1}] out);",
              f"  localparam [0:{width - 1}] REST = {width}'b{''.join(str(bit) for bit in rest)};",
-             f"  wire [0:{width - 1}] result;", "",
+             f"  wire [0:{width - 1}] result;",
+             f"  wire [0:{len(inputs) - 1}] applied;", "",
              f"  {verilog_name(design['top'])} gates (", ",\n".join(ports), "  );", "",
-             "  assign out = result ^ REST;", "endmodule"]
+             "  // Every delayed net starts unknown, and a loop of gates stays so unless its inputs force it: the logic sees",
+             "  // every input low at first, and the outputs hold their rest levels until the nets have settled.",
+             "  reg started = 1'b0, settled = 1'b0;", f"  initial #{SETTLE / 2} started = 1'b1;", f"  initial #{SETTLE} settled = 1'b1;", "",
+             f"  assign applied = started ? in : {len(inputs)}'b0;",
+             f"  assign out = settled ? result ^ REST : {width}'b0;", "endmodule"]
     return "\n".join(lines) + "\n"
 
 
 def probe(design, follow):
     """A bench that holds every input low, so the logic sits in reset, with each input in follow copying its output
-    every nanosecond, and prints the outputs three times."""
+    every nanosecond once that is known, and prints the outputs three times."""
     inputs = [bit[0] for bit in design["inputs"]]
     outputs = [bit[0] for bit in design["outputs"]]
     copies = []
     for source, target in follow.items():
         if source not in inputs or target not in outputs:
             raise NetlistError(f"the rest state cannot follow {target} into {source}: no such bridged input and output")
-        copies.append(f"in[{inputs.index(source)}] = out[{outputs.index(target)}];")
+        position = outputs.index(target)
+        copies.append(f"if (out[{position}] !== 1'bx) in[{inputs.index(source)}] = out[{position}];")
     lines = ["`timescale 1ns / 1ps", "", f"module {PROBE};", f"  reg [0:{len(inputs) - 1}] in = 0;",
              f"  wire [0:{len(outputs) - 1}] out;", f"  {WRAPPER} wrapped (.in(in), .out(out));", ""]
     if copies:
@@ -276,7 +374,6 @@ def main(argv=None):
     parser.add_argument("kit_spice", help="the kit's SPICE library, for the driving and receiving cells' pin order")
     parser.add_argument("liberty", help="Liberty file, for the input capacitance of every cell pin")
     parser.add_argument("--top", required=True)
-    parser.add_argument("--gate-verilog", required=True, help="the gate netlist in Verilog")
     parser.add_argument("--gate-spice", required=True, help="the gate netlist's SPICE, whose ports the subcircuit keeps")
     parser.add_argument("--kit-verilog", required=True, nargs="+", help="the kit's Verilog models")
     parser.add_argument("--define", action="append", default=[], help="a define for iverilog, NAME=VALUE")
@@ -297,7 +394,7 @@ def main(argv=None):
         with open(args.gate_spice) as file:
             gate_ports = subcircuit_ports(file.read(), args.top)
         design = plan(netlist, liberty, args.top)
-        sources = [*args.kit_verilog, args.gate_verilog]
+        sources = args.kit_verilog
         follow = dict(pair.split("=", 1) for pair in args.follow)
         rest = rest_outputs(design, sources, args.define, follow)
         text = spice(design, kit_spice, args.program_in_deck, rest)

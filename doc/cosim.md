@@ -4,12 +4,12 @@ The rows of exits, pulse_r, the model bench's transistor pulse and the productio
 
 ## The subcircuit
 
-`make logic` writes, for each gate netlist (build/logic/stim_logic_pulse.v for the pulse benches, build/logic/stim_logic.v for the production test), with tools/cosim_netlist.py:
+`make logic` writes, for each gate netlist that Yosys writes (build/logic/stim_logic_pulse.json for the pulse benches, build/logic/stim_logic.json, the whole netlist with the test sequencer, for the production test), with tools/cosim_netlist.py:
 
 | File | What it holds |
 |---|---|
-| build/logic/NETLIST_cosim.v | the wrapper stim_logic_cosim: one input vector, one output vector, the gate netlist inside, `timescale 1ns / 1ps |
-| build/logic/NETLIST_cosim.vvp | the wrapper, the netlist and the kit's Verilog models (FUNCTIONAL, UNIT_DELAY empty), compiled by iverilog |
+| build/logic/NETLIST_cosim.v | the netlist again, each cell's outputs delayed, and the wrapper stim_logic_cosim around it: one input vector, one output vector, `timescale 1ns / 1ps |
+| build/logic/NETLIST_cosim.vvp | that file and the kit's Verilog models (FUNCTIONAL, UNIT_DELAY empty), compiled by iverilog |
 | build/logic/NETLIST_cosim.spice | subcircuit stim_logic, with exactly the ports of build/logic/NETLIST.spice |
 
 The subcircuit holds, in order:
@@ -22,11 +22,11 @@ The subcircuit holds, in order:
 | dac_bridge | 0 to LVDD, 50 ps ramps | about a _1 cell's own output slew at a light load |
 | drivers | one sky130_fd_sc_hd__buf_1, extracted, on each output, and a capacitor for the cells that the output also reaches inside the logic | the netlist's own output drivers are _1 cells (nor2b_1, mux2i_1, a21oi_1, o21ai_0 and so on) |
 
-The logic runs in zero time in Icarus, and every output follows its cause by the d_cosim delay of 300 ps, about the typical Liberty's clock to Q of dfrtp_1 and dfrtn_1 (0.28 to 0.35 ns). We first gave the flip-flops the kit's UNIT_DELAY: an output that Icarus schedules later than its cause reaches ngspice behind the analog time, which cuts the step back, and the runs stopped with "time reversal" and "timestep too small" (cosim-time-reversal.md in doc/failures). Zero-time flip-flops race only where a register takes a value that another launches on the same edge; over 20,000 random clock cycles of both netlists, with inputs changing on and between the edges of CLK and TCLK, the outputs sampled before every edge were the same with zero delay and with UNIT_DELAY 0.3 ns.
+In Icarus each cell's output follows its inputs by one delay, the larger of its rise and fall delays in the typical Liberty (the largest over the cell's arcs) at the load on it and a 50 ps input slew, so registers and gates meet their edges in about the order that the kit cells do. With separate rise and fall delays a change passes through unknown, and in pulse_r the bridge then lost SWD_A's opening at the end of phase 1. In zero time they did not: the handover register's clock and reset change together when PHASE2 arms it, and pulse_r at ss_hot gave no current in phase 2 (cosim-time-reversal.md in doc/failures). d_cosim holds each output 300 ps: an output that Icarus schedules after its cause reaches ngspice behind the analog time, and d_cosim then cuts the step back to a third of its delay after that output; at 1 ps and at 33 ps that step failed. An output therefore lands 200 to 300 ps after Icarus gives it, plus half the bridge's ramp, and from a CLK edge at the pin to a switch control we count about 1.1 to 1.5 ns, as the kit cells took (1.09 to 1.41 ns at tt, exits way 3).
 
-ngspice's Icarus interface reports the logic's outputs only from the first time step, so its operating point sees every output low. We therefore read each output's level at rest from the netlist in Icarus (every input low, each gate sense ON0, ON1, GON0, GON1 following its switch's gate) and return the outputs that are high at rest (G0, G1 and T_G) inverted through an inverting bridge. The operating point then starts the channel with its logic at rest, as the kit cells did.
+ngspice's Icarus interface reports the logic's outputs only from the first time step, so its operating point sees every output low. We therefore read each output's level at rest from the netlist in Icarus (every input low, each gate sense ON0, ON1, GON0, GON1 following its switch's gate) and return the outputs that are high at rest (G0, G1 and T_G) inverted through an inverting bridge. Every delayed net starts unknown in Icarus, and a loop of gates stays unknown unless its inputs force it, so the wrapper shows the logic every input low for the first 2.5 ns and holds its outputs at their rest levels for the first 5 ns. The operating point then starts the channel with its logic at rest, as the kit cells did.
 
-A deck reaches the program through `$ROOT`, which signoff replaces and links into the run's folder; model/bench.py does the same for the model and production-test runs, because ngspice lowers the case of a path in sim_args.
+A deck reaches the program through `$ROOT`, which signoff replaces and links into the run's folder; model/bench.py does the same for the model and production-test runs, because ngspice lowers the case of a path in sim_args. ngspice cuts trtol to 1 in any deck with XSPICE devices; each switched deck sets `xtrtol=7`, the default that the kit-cell runs had, because at 1 the exit case with RST_N low in phase 1 ran for over 4 minutes of ngspice at tt without reaching 4 us, on steps of about 0.3 ns.
 
 ## What we hold the figures to
 

@@ -1,6 +1,6 @@
 # Exits into rest
 
-Every entry into REST must keep E0 and E1 between -0.3 V and HVDD + 0.25 V and every device within its rating (1.98 V on 1.8 V devices, 5.5 V gate-source and 10.5 V drain-source on 5 V devices, no junction forward-biased beyond 0.3 V for 1 ns), with the electrode charged as a full-scale phase 1 leaves it. The bench exits (benches/exits.sp) takes the channel into REST one way at a time and judges these limits as the rows exit_low, exit_high, exit_lv, exit_hv_vgs, exit_hv_vds and exit_junction at every corner. The ratings are judged on the channel's own devices. The kit cells of the logic are printed beside them and not judged here.
+Every entry into REST must keep E0 and E1 between -0.3 V and HVDD + 0.25 V and every device within its rating (1.98 V on 1.8 V devices, 5.5 V gate-source and 10.5 V drain-source on 5 V devices, no junction forward-biased beyond 0.3 V for 1 ns), with the electrode charged as a full-scale phase 1 leaves it. The bench exits (benches/exits.sp) takes the channel into REST one way at a time and judges these limits as the rows exit_low, exit_high, exit_lv, exit_hv_vgs, exit_hv_vds and exit_junction at every corner. The ratings are judged on the channel's own devices. The logic runs event-driven in Icarus between kit cells that receive and drive its pins (cosim.md); those kit cells are printed beside the channel's devices and not judged here.
 
 ## Bench
 
@@ -45,14 +45,14 @@ The deck parameters pol and way select the case, and every row sweeps `at = {pol
 | hv_vgs_analog_max_v | The same for gate-source of 5 V devices | exit_hv_vgs, at most 5.5 V |
 | hv_vds_analog_max_v | The same for drain-source of 5 V devices | exit_hv_vds, at most 10.5 V |
 | fwd_analog_max_v | Largest forward bias held 1 ns on any junction of the channel's own blocks | exit_junction, at most 0.3 V |
-| lv_max_v, hv_vgs_max_v, hv_vds_max_v, fwd_max_v | The same over all devices, kit cells of the logic included | printed |
+| lv_max_v, hv_vgs_max_v, hv_vds_max_v, fwd_max_v | The same over all devices, the kit cells around the logic included | printed |
 | charge_v, handover | Capacitor voltage at the exit, and 1 if SWH_A reported on before it | printed |
 
 e_high_v is negative wherever no terminal comes near HVDD, so the bench lists it as printed as it is.
 
 ## Integration
 
-The bench uses Gear at the default truncation tolerance, gmin at 1e-10 S and a largest step of 50 ns (`.tran 10n TSTOP 2.6u 50n`). Without the raised gmin, at steps of 5 to 50 ns, the register that holds the sampled STATE0 followed its input while CLK was high at the STATE edge into the interphase, and the logic aborted to rest (see "The STATE register flips on the edge into the interphase in the exits bench"); with 1 ns steps the walk was right. With gmin at 1e-10 S the walk is right at 50 ns.
+The bench uses Gear at the default truncation tolerance, gmin at 1e-10 S and a largest step of 50 ns (`.tran 10n TSTOP 2.6u 50n`). ngspice cuts trtol to 1 in any deck with XSPICE devices, and the logic's bridges are such devices, so the deck sets `xtrtol=7` to keep the default: at 1, the RST_N case in phase 1 ran for over 4 minutes of ngspice at tt without reaching 4 us, on steps of about 0.3 ns after the exit. The register flips described below were in the extracted kit cells of the logic, which these runs no longer hold. Without the raised gmin, at steps of 5 to 50 ns, the register that holds the sampled STATE0 followed its input while CLK was high at the STATE edge into the interphase, and the logic aborted to rest (see "The STATE register flips on the edge into the interphase in the exits bench"); with 1 ns steps the walk was right. With gmin at 1e-10 S the walk is right at 50 ns.
 
 We checked the settings once at tt against the same case with a largest step of 1 ns over the whole run: RST_N low in PHASE2 after the handover with POL 0 (way 5), both on the design with the first of the high-side latch capacitors (`signoff sim signoff/stim.toml exits --corner tt --at pol=0 --at way=5`, with `--at maxstep=1e-9` for the second), extracted core.
 

@@ -1,15 +1,20 @@
-# Event-driven logic: time reversal and a wrong start
+# Event-driven logic: time reversal, a wrong start and a race
 
 ## What we saw
 
-The first exits run with the logic in Icarus (`signoff sim signoff/stim.toml exits --corner tt --at way=2 --at pol=0`, working tree) stopped at 20 ps with "timestep too small" at a body node of the core. With the kit's UNIT_DELAY of 0.3 ns on the flip-flops, the second stopped at 1.5 us after "XSPICE time is behind vtime" and "time reversal (3e-10->2.924e-10) in Icarus Shim VPI". The third, with the logic in zero time, ran into phase 1 with SWG1 open at rest and stopped at 2.03 us.
+With the logic in Icarus inside ngspice (d_cosim), the first exits run (`signoff sim signoff/stim.toml exits --corner tt --at way=2 --at pol=0`, working tree) stopped at 20 ps with "timestep too small" at a body node of the core. With the kit's UNIT_DELAY of 0.3 ns on the flip-flops and a d_cosim delay of 1 ps, the second stopped at 1.5 us after "XSPICE time is behind vtime" and "time reversal (3e-10->2.924e-10) in Icarus Shim VPI". With the logic in zero time and every output 300 ps behind its cause, exits ran, but pulse_r at ss_hot gave no current in phase 2 (fs_err_pct 100), and at tt it stopped at 5.5 us with "timestep too small".
 
 ## Cause
 
-- ngspice's Icarus interface does not run the logic at the operating point: every output starts low, and the logic's real rest levels (G0, G1 and T_G high) arrive at the first time step with a negative delay ("output scheduled with impossible delay").
-- An output that Icarus schedules after its cause (a flip-flop with UNIT_DELAY) is found only once ngspice has stepped past it. d_cosim then cuts the analog step back to that time, and where the shorter step fails as well ngspice asks for a time that Icarus has already passed.
+- ngspice's Icarus interface does not run the logic at the operating point: every output starts low, and the logic's rest levels (G0, G1 and T_G high) arrive at the first time step with a negative delay ("output scheduled with impossible delay").
+- An output that Icarus schedules after its cause is found only once ngspice has stepped past it. d_cosim then cuts the analog step back to a third of its own delay after that output; at 1 ps that step failed, and ngspice then asked for a time that Icarus had already passed.
 - The rest levels first came from the netlist with every input low, so G1 waited for GON0, which the probe held low.
+- In zero time, PHASE2 arming the handover register raises its clock (CMP and armed, with CMP already high on a resistive load) and releases its reset (not armed and not ON_A) at the same instant. The order is then Icarus's, and the register stayed clear. The kit cells order the two by their delays (stim_ctrl-handover-register-race.md). Every output 300 ps behind its cause also took away the skew between the switch controls at a clock edge, which the kit cells have (0.3 ns from SWD_A opening to SWG_A closing at tt).
 
 ## Fix
 
-The logic runs in zero time (UNIT_DELAY empty) and the d_cosim device carries the logic's 300 ps, so every output is scheduled ahead of the analog time. tools/cosim_netlist.py reads the rest levels in Icarus with each gate sense following its switch's gate and returns the outputs that are high at rest through an inverting bridge, so the operating point sees the logic at rest.
+tools/cosim_netlist.py writes the netlist again with each cell's outputs delayed by the typical Liberty's rise and fall delay at their load (50 ps input slew), and gives d_cosim 300 ps, so that a cut-back step is 100 ps long (at 100 ps, with 33 ps steps, the production test still stopped at 26 ns with "time reversal"). It reads the rest levels in Icarus with each gate sense following its switch's gate, returns the outputs that are high at rest through an inverting bridge, shows the logic every input low for the first 2.5 ns and holds the outputs at their rest levels for the first 5 ns: the delayed nets start unknown, and with GON0 and GON1 high from the operating point a loop of gates in the whole netlist stayed unknown, which the bridges turned into half-supply gate drives.
+
+## Second failure on the way
+
+With all that, pulse_r still stopped at the start of phase 1 (5.50 us, "timestep too small", at tt and ss_hot), after 226 s of ngspice at ss_hot for the 5.5 us before it, and the production test stopped at 3.9 us. Both held reltol to 1e-4, which the kit cells' flip-flops had needed. At the default reltol the same pulse_r deck ran its first 7 us in 7.4 s and passed the start of phase 1, so pulse_r, the model's transistor pulse and the production test now keep the default.
