@@ -92,19 +92,36 @@ $(BUILD)/logic/stim_logic_pulse.spice: $(BUILD)/logic/stim_logic_pulse.json $(BU
 COSIM_SENSES := --follow ON0=H0 --follow ON1=H1 --follow GON0=G0 --follow GON1=G1
 KIT_VERILOG := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
-cosim: $(BUILD)/logic/stim_logic_pulse_cosim.spice $(BUILD)/logic/stim_logic_cosim.spice
+cosim: $(BUILD)/logic/stim_logic_pulse_cosim.spice $(BUILD)/logic/stim_logic_cosim.spice \
+  $(BUILD)/logic/stim_logic_pulse_zero_cosim.spice
 
-$(BUILD)/logic/%_cosim.spice: $(BUILD)/logic/%.spice $(BUILD)/logic/%.json tools/cosim_netlist.py tools/gate_netlist.py signoff/stim.toml
-	$(PYTHON) tools/cosim_netlist.py $(BUILD)/logic/$*.json $(HD)/spice/sky130_fd_sc_hd.spice $(LIBERTY) --top stim_logic \
-	  --gate-spice $(BUILD)/logic/$*.spice --kit-verilog $(KIT_VERILOG) \
-	  --define FUNCTIONAL --define UNIT_DELAY= $(COSIM_SENSES) \
-	  --program $(BUILD)/logic/$*_cosim.vvp --program-in-deck '$$ROOT/$(BUILD)/logic/$*_cosim.vvp' \
-	  --verilog $(BUILD)/logic/$*_cosim.v --spice $@
-	@for cell in $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $@ | sort -u); do \
+# $(call cosim_netlist,GATE NETLIST,OUTPUT NAME,DELAY SCALE)
+define cosim_netlist
+	$(PYTHON) tools/cosim_netlist.py $(BUILD)/logic/$(1).json $(HD)/spice/sky130_fd_sc_hd.spice $(LIBERTY) --top stim_logic \
+	  --gate-spice $(BUILD)/logic/$(1).spice --kit-verilog $(KIT_VERILOG) \
+	  --define FUNCTIONAL --define UNIT_DELAY= $(COSIM_SENSES) --delay-scale $(3) \
+	  --program $(BUILD)/logic/$(2).vvp --program-in-deck '$$ROOT/$(BUILD)/logic/$(2).vvp' \
+	  --verilog $(BUILD)/logic/$(2).v --spice $(BUILD)/logic/$(2).spice
+	@for cell in $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $(BUILD)/logic/$(2).spice | sort -u); do \
 	  grep -A1 "^name = \"$$cell\"" signoff/stim.toml | grep -q '^parasitics = "c"' && \
 	    test $$(grep -o "\"$$cell\"" signoff/stim.toml | wc -l) -eq 3 || \
-	    { echo "signoff/stim.toml does not list $$cell extracted and in the model and testmode benches"; rm -f $@; exit 1; }; \
+	    { echo "signoff/stim.toml does not list $$cell extracted and in the model and testmode benches"; \
+	      rm -f $(BUILD)/logic/$(2).spice; exit 1; }; \
 	done
+endef
+
+COSIM_DEPENDS := tools/cosim_netlist.py tools/gate_netlist.py signoff/stim.toml
+
+$(BUILD)/logic/stim_logic_pulse_cosim.spice: $(BUILD)/logic/stim_logic_pulse.spice $(COSIM_DEPENDS)
+	$(call cosim_netlist,stim_logic_pulse,stim_logic_pulse_cosim,1)
+
+$(BUILD)/logic/stim_logic_cosim.spice: $(BUILD)/logic/stim_logic.spice $(COSIM_DEPENDS)
+	$(call cosim_netlist,stim_logic,stim_logic_cosim,1)
+
+# exits runs the pulse netlist in zero time: with the cells' delays, the exit on RST_N in phase 1 stopped at 3.30 us
+# with "timestep too small" (doc/cosim.md)
+$(BUILD)/logic/stim_logic_pulse_zero_cosim.spice: $(BUILD)/logic/stim_logic_pulse.spice $(COSIM_DEPENDS)
+	$(call cosim_netlist,stim_logic_pulse,stim_logic_pulse_zero_cosim,0)
 
 # LOGIC IN THE KIT'S STOCK OPENROAD FLOW: routed in build/flow, timed at the slow and fast corners, proven
 # equivalent to the netlist above

@@ -2,7 +2,7 @@ Whole channel: one way into rest from a charged 1 kOhm + 33 nF electrode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
 * the logic with TEST, TCLK and SCAN_EN tied low, as driven here (Makefile, proven equal to the whole netlist)
-.include ../build/logic/stim_logic_pulse_cosim.spice
+.include ../build/logic/stim_logic_pulse_zero_cosim.spice
 .param vdd=1.8 hvdd=9.5
 
 * case

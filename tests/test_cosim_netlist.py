@@ -67,6 +67,13 @@ def test_cell_delays_follow_the_liberty(tmp_path):
     assert any(line.startswith("  sky130_fd_sc_hd__nand2_1 cell0 (.A(n2), .B(n4), .Y(n5_cell));") for line in lines)
 
 
+def test_zero_scale_runs_the_logic_in_zero_time(tmp_path):
+    done, texts, _ = run(tmp_path, extra=["--delay-scale", "0"])
+    assert done.returncode == 0, done.stderr
+    lines = texts["top_cosim.v"].splitlines()
+    assert "  assign n5 = n5_cell;" in lines and not any("assign #" in line for line in lines)
+
+
 def test_vectors_keep_port_order(tmp_path):
     done, texts, _ = run(tmp_path)
     assert done.returncode == 0, done.stderr
@@ -137,6 +144,7 @@ def test_a_settled_follow_is_kept(tmp_path):
     (["--follow", "IN=OUT", "--follow", "BUS1=OUT"], "do not settle"),
     (["--follow", "SPARE=OUT"], "cannot follow"),
     (["--follow", "IN=NOTHING"], "cannot follow"),
+    (["--delay-scale", "-1"], "outside 0 to 10"),
 ])
 def test_bad_follow_fails(tmp_path, follow, message):
     done, texts, out = run(tmp_path, extra=follow)

@@ -148,7 +148,7 @@ def femtofarads(value):
     return f"{value * 1e15:.3f}f"
 
 
-def plan(netlist, liberty, top):
+def plan(netlist, liberty, top, delay_scale=1.0):
     """The module, its bridged inputs and outputs, and the load on every net, checked for the bridges."""
     module = netlist.get("modules", {}).get(top)
     if module is None:
@@ -176,7 +176,7 @@ def plan(netlist, liberty, top):
         raise NetlistError("the Liberty file's time_unit is not 1ns")
     delays = liberty_delays(liberty)
     return {"top": top, "module": module, "inputs": inputs, "outputs": outputs, "load": total,
-            "own": capacitance[BUFFER]["A"], "delays": delays, "unit": liberty_units(liberty)}
+            "own": capacitance[BUFFER]["A"], "delays": delays, "unit": liberty_units(liberty), "delay_scale": delay_scale}
 
 
 def timed_netlist(design):
@@ -210,12 +210,13 @@ def timed_netlist(design):
                     raise NetlistError(f"pin {pin} of cell {name} is tied to {bit}")
                 pins.append(f".{pin}(1'b{bit})")
             elif directions.get(pin) == "output":
-                rise, fall = (table_delay(tables, SLEW, design["load"].get(bit, 0.0) / design["unit"])
+                rise, fall = (table_delay(tables, SLEW, design["load"].get(bit, 0.0) / design["unit"]) * design["delay_scale"]
                               for tables in design["delays"][kind])
                 declarations.append(f"  wire n{bit}_cell;")
                 pins.append(f".{pin}(n{bit}_cell)")
                 # One delay for both edges: with two, a change passes through unknown, which the bridge would see.
-                body.append(f"  assign #{max(rise, fall):.3f} n{bit} = n{bit}_cell;")
+                delay = round(max(rise, fall), 3)
+                body.append(f"  assign {f'#{delay:.3f} ' if delay else ''}n{bit} = n{bit}_cell;")
             else:
                 pins.append(f".{pin}(n{bit})")
         body.append(f"  {cell['type']} cell{index} ({', '.join(pins)});")
@@ -379,6 +380,8 @@ def main(argv=None):
     parser.add_argument("--define", action="append", default=[], help="a define for iverilog, NAME=VALUE")
     parser.add_argument("--follow", action="append", default=[], metavar="INPUT=OUTPUT",
                         help="at rest the input reads the output, as a sense reads its switch's gate")
+    parser.add_argument("--delay-scale", type=float, default=1.0,
+                        help="share of each cell's Liberty delay that Icarus gives it; 0 runs the logic in zero time")
     parser.add_argument("--program", required=True, help="the Icarus program to write")
     parser.add_argument("--program-in-deck", required=True, help="the program's path as the deck gives it")
     parser.add_argument("--verilog", required=True, help="wrapper to write")
@@ -393,7 +396,9 @@ def main(argv=None):
             liberty = file.read()
         with open(args.gate_spice) as file:
             gate_ports = subcircuit_ports(file.read(), args.top)
-        design = plan(netlist, liberty, args.top)
+        if not 0 <= args.delay_scale <= 10:
+            raise NetlistError(f"--delay-scale {args.delay_scale} is outside 0 to 10")
+        design = plan(netlist, liberty, args.top, args.delay_scale)
         sources = args.kit_verilog
         follow = dict(pair.split("=", 1) for pair in args.follow)
         rest = rest_outputs(design, sources, args.define, follow)

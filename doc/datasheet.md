@@ -182,6 +182,6 @@ Every row's figure at each corner, from `signoff run` on both configurations in 
 | overhead | overhead_ua (uA), stretch | 120 | 33.9 |  |  |  | extracted core | met (stretch) |
 | idle_fast | i_na (nA), stretch | 1000 |  |  |  | 323 | extracted core | met (stretch) |
 
-The channel benches use Gear integration, gmin at 1e-10 S, reltol at 1e-4 and a largest step of 100 ns (20 ns in the model's transistor pulse). The exit cases keep the default reltol and a largest step of 50 ns, because at 1e-4 six of them ran for over 20 minutes each (failures/exits-reltol-slow.md). Longer steps, gmin at its default or reltol at its default let registers of the extracted kit cells flip with no clock edge, or miss the comparator's edge (doc/failures: "Registers of the logic flipped on long time steps", model-agreement.md). The extraction sorts its capacitors, so every extraction gives the same netlist.
+The channel benches use Gear integration, gmin at 1e-10 S, reltol at 1e-4 and a largest step of 100 ns (20 ns in the model's transistor pulse). pulse_r, the model's transistor pulse and the production test's transistor run keep the default reltol since their logic runs event-driven in Icarus (cosim.md). The exit cases keep the default reltol and a largest step of 50 ns, because at 1e-4 six of them ran for over 20 minutes each (failures/exits-reltol-slow.md). Longer steps, gmin at its default or reltol at its default let registers of the extracted kit cells flip with no clock edge, or miss the comparator's edge (doc/failures: "Registers of the logic flipped on long time steps", model-agreement.md). The extraction sorts its capacitors, so every extraction gives the same netlist.
 
 In the CI run that the README names (7,796 s on 8 cores, shared with an electrode sweep for part of it), pulse_rc took 2,896 to 3,810 s of ngspice a corner (ff_hot the longest), and the production test's transistor run 4,068 to 4,662 s a corner, at 20 MHz on the whole logic. The pulse benches simulate the logic with the test pins tied low, 68 kit cells, because the whole logic of about 195 cells made every channel run 2.5 times slower (failures/whole-logic-slows-channel-runs.md). We estimate the stim run at about 11 CPU-hours from its parts, so a 2-core machine would need about six hours for `make test`, far beyond CI's 120 minutes. The production test's transistor runs and the 72 exit cases are the first to trim there.

@@ -18,3 +18,7 @@ tools/cosim_netlist.py writes the netlist again with each cell's outputs delayed
 ## Second failure on the way
 
 With all that, pulse_r still stopped at the start of phase 1 (5.50 us, "timestep too small", at tt and ss_hot), after 226 s of ngspice at ss_hot for the 5.5 us before it, and the production test stopped at 3.9 us. Both held reltol to 1e-4, which the kit cells' flip-flops had needed. At the default reltol the same pulse_r deck ran its first 7 us in 7.4 s and passed the start of phase 1, so pulse_r, the model's transistor pulse and the production test now keep the default.
+
+## Third failure on the way
+
+With the cells' delays, the exit on RST_N in phase 1 (exits way 2 at tt) crawled through the reset at 3.3 us for over 3 minutes of ngspice and stopped at 3.303 us with "timestep too small"; with a tenth of the delays it was as slow. exits therefore runs the netlist in zero time (`--delay-scale 0`), where it ran every case tried in 10 to 26 s. The same delays also lost SWH_A's turn-off at the end of phase 2 in a pulse_r run at ss_hot, after the bench's windows; that one stays open (cosim.md).
