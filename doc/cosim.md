@@ -51,7 +51,7 @@ The figures that include the kit cells (lv_max_v, fwd_max_v and their peaks) are
 
 Each bench ran through `signoff sim signoff/stim.toml BENCH` on 8 cores shared with three other workers (load 9 to 10), the core extracted, stim_highside, stim_comp and stim_dummy as schematics. Before: the kit cells of the logic extracted, commit de21e2a. After: the event-driven logic, the working tree that became the commit adding this section (exits on the zero-time program; pulse_r, model and testmode on the programs with the cells' delays; pulse_r and model ran before exits moved to the zero-time program, with the same programs that they use now). All figures come from transistor-level runs, none from the model except model_q1_nc, model_q2_nc and model_count.
 
-CPU time is the user time of GNU time around `signoff sim`, which counts signoff's own work (the core's extraction, about the same before and after); "ngspice" is the CPU time of each run's ngspice process, read from `ps` every 5 s (after only; the runs before were not sampled and shared their cores).
+CPU time is the user time of GNU time around `signoff sim`, which counts signoff's own work (the core's extraction, about the same before and after); "ngspice" is the CPU time of each run's ngspice process, read from `ps` every 5 s; before, only the model's transistor pulse and the production test's transistor run were sampled so.
 
 | Bench | Cases | CPU before (s) | CPU after (s) | ngspice after, each run (s) |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ tt, nC and V:
 | fire_v | 0.1452 | 0.1452 |
 | q_err_pct | 0.7482 | 0.7431 |
 
-q1_nc moves by 0.09%, inside the 0.1% we allowed: the transistor pulse now runs at the default reltol.
+q1_nc moves by 0.09%, inside the 0.1% we allowed. The transistor pulse changed both its logic and its reltol (now the default), and we did not run the two apart.
 
 ### testmode
 
