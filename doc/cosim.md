@@ -82,6 +82,8 @@ Three figures move beyond what we held them to:
 
 The others stay within 2 mV, except e_high_v way 1 (1.3 mV) and hv_vgs_analog_max_v (7 mV and less).
 
+All 18 cases at tt (POL 0 and 1, ways 1 to 9) then ran on the committed zero-time program, `signoff sim signoff/stim.toml exits --corner tt -j 2`, in 299 s of CPU time for the whole command, with no ngspice error: e_low_v -0.0508 to -0.0177 V, e_high_v -0.178 to 0.111 V, lv_analog_max_v 1.826 to 1.849 V, hv_vgs_analog_max_v 5.096 to 5.140 V, hv_vds_analog_max_v 9.511 to 9.611 V, fwd_analog_max_v 0.179 to 0.240 V. There is no run before to compare them with.
+
 ### pulse_r
 
 | Corner | i1_ma before / after | i2_ma before / after | fs_err_pct before / after |
@@ -130,4 +132,4 @@ Not measured: KLU in exits, pulse_r and the model's pulse, and longer largest st
 
 - With the cells' delays, d_cosim lost an output: in a pulse_r run at ss_hot outside signoff, SWH_A stayed on after the end of phase 2 (27.5 us), though the logic had turned H0 off, and SWG_A closed under it. The figures of pulse_r end at 27.05 us and those of the model's pulse before the end of phase 2, so neither moved, but any figure taken after a last edge in those benches would be wrong. We have not found which of d_cosim's cut-back steps drops it.
 - exits holds the logic in zero time (above), which underestimates exit_high by about 50 mV at the exit edges.
-- Not run: the other exit cases (POL 1, ways 4 to 7 and 9), the other corners of every bench, the faults, `signoff run`, and the whole check's CPU time.
+- Not run: the exit cases at ss_cold and ss_hot, and at ff_hot beyond POL 0 ways 1, 2, 3 and 8; pulse_r at ss_cold and ff_hot; model and testmode beyond tt; the faults; `signoff run`; and the whole check's CPU time.
