@@ -47,11 +47,13 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .csparam t1c={t1} t2c={t2} t3c={t3} t4c={t4} vddc={vdd} hvddc={hvdd}
 
-* integration settings of the channel benches
-.option method=gear gmin=1e-10 reltol=1e-4
+* integration settings of pulse_r, at the default reltol with the logic in Icarus (doc/cosim.md)
+.option method=gear gmin=1e-10
 .tran 10n {tend} 0 20n
 
 .control
+* ngspice cuts trtol to 1 in a deck with XSPICE devices (the logic's bridges); keep the default 7
+set xtrtol=7
 save i(vsense) v(e0) v(e1) v(xchan.cmp) v(xchan.en) v(xchan.b0) v(xchan.h0) v(xchan.h1) v(xchan.g0) v(xchan.g1) v(xchan.on1) v(xchan.dx)
 run
 write pulse_scaled.raw
