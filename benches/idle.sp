@@ -42,7 +42,19 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .tran 100n 300u
 
-.meas tran supply avg par('i(viref)-i(vlvdd)-i(vhvdd)-i(vvhl)') from=250u to=300u
-.meas tran i_na param='supply*1e9'
+* Node voltages and the supplies' currents only: the registers' pins are the logic's nets, whose names follow
+* each synthesis, so every node voltage is kept for tools/register_edges.py.
+* Measure in the control section: with .meas lines and a control section, batch ngspice runs the analysis twice.
+.control
+save allv i(viref) i(vlvdd) i(vhvdd) i(vvhl)
+set filetype=binary
+run
+let supply_current = i(viref) - i(vlvdd) - i(vhvdd) - i(vvhl)
+meas tran supply avg supply_current from=250u to=300u
+let i_na = supply*1e9
+print i_na
+rusage time
+write idle.raw
+.endc
 
 .end

@@ -127,6 +127,20 @@ Each figure is printed twice: over every device, and with the suffix _analog ove
 
 Kit cells overshoot their rails for 5 to 15 ps on clock edges at ff_hot, so only a voltage held for 1 ns or longer counts against a rating. Every stress that the electrode drives lasts hundreds of nanoseconds or more and counts in full.
 
+## Register moves
+
+tools/register_edges.py reads the same netlist and raw file and follows the output of every register cell of the logic: the flip-flops, latches and clock gates of sky130_fd_sc_hd, found by name, with their pins taken from the cell's .subckt line. An output is low below 30% and high above 70% of its cell's supply (VPWR less VGND), and a move is a passage from one level to the other. A move is explained by any of these from 10 ns before the output leaves its level until it reaches the other:
+
+| Cause | Seen as |
+|---|---|
+| Active clock edge | CLK rising, or CLK_N falling, through half the supply |
+| Reset or set | RESET_B or SET_B below half the supply |
+| Transparent latch | GATE above, or GATE_N below, half the supply |
+| Clock gate | CLK through half the supply, either way |
+| Power-up | the cell's supply below 90% of its largest value in the run |
+
+The 10 ns exceed the largest clock-to-output and reset-to-output delay of these cells in the kit's slowest Liberty (6.74 ns for dfrtn_1 at ss, -40 C and 1.60 V, at 5 ns of input transition and 0.29 pF). Every other move is printed with its instance, time, direction, and the clock and reset voltages then, and counted as register_moves. A run where a register moves with no cause gives no figure that can be trusted, so the rows register_moves (pulse_rc) and idle_register_moves (idle) hold the count to 0 at every corner. The reset bench prints it too.
+
 ## Exits and resets
 
 Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence, each in phase 1, the interphase, and phase 2 before and after the handover; POL 0 and 1) is a case of the exits bench, which starts from an electrode charged as a full-scale phase 1 leaves it and judges the terminals and the channel's own devices at every corner (exits.md). Its figures are in the README's table. `make resets` keeps the long runs of a whole pulse with RST_N falling and CLK stopping in each phase. Its four cases at tt (working tree of 2026-12-21, extracted core) held at most 1.91 V on the channel's own 1.8 V devices, 5.11 V from gate to source and 9.55 V from drain to source on the 5 V devices, and 0.22 V forward on the channel's own junctions. The kit cells held 2.12 to 2.20 V and 0.32 to 0.42 V forward, as in the pending rows lv_rating and junction.
