@@ -24,15 +24,20 @@ def run(deck, raw):
                            os.path.join(CASES, raw)], capture_output=True, text=True)
 
 
-def figure(done):
-    lines = [line for line in done.stdout.splitlines() if line.startswith("register_moves = ")]
+def figure(done, name="register_moves"):
+    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{name} = ")]
     assert len(lines) == 1
     return int(lines[0].split(" = ")[1])
+
+
+STEADY = [(0, VDD), (1, VDD)]
+LOW = [(0, 0.0), (1, 0.0)]
 
 
 def waves(signals, stop=2e-6, step=0.5e-9):
     """names and data of a run sampled every step, from {node: [(seconds, volts), ...]}."""
     time = np.arange(0, stop + step / 2, step)
+    signals = {"d": LOW, **signals}
     names = ["time"] + [f"v({node})" for node in signals]
     data = np.column_stack([time] + [np.interp(time, *zip(*points)) for points in signals.values()])
     return names, data
@@ -49,16 +54,21 @@ def step(at, rise=True, edge=1e-9):
     return [(0, low), (at, low), (at + edge, high), (1, high)]
 
 
-STEADY = [(0, VDD), (1, VDD)]
-LOW = [(0, 0.0), (1, 0.0)]
-
-
 # known answers
 def test_legal_moves_pass():
     done = run("edges_cells.sp", "edges_legal.raw.txt")
     assert done.returncode == 0
-    assert figure(done) == 0
-    assert "3 registers, 5 moves" in done.stdout
+    assert figure(done) == 0 and figure(done, "register_misses") == 0
+    assert "3 registers, 5 moves" in done.stdout and "2 clock edges with settled data" in done.stdout
+
+
+def test_missed_edge_is_counted_and_traced():
+    done = run("edges_cells.sp", "edges_missed.raw.txt")
+    assert done.returncode == 0
+    assert figure(done, "register_misses") == 1 and figure(done) == 0
+    traces = [line for line in done.stdout.splitlines() if "missed its clock edge" in line]
+    assert len(traces) == 1 and traces[0].startswith("register_edges: xlogic.xp (sky130_fd_sc_hd__dfrtp_1) Q missed")
+    assert "at 0.101000 us: D 1.8 V, Q 0 V" in traces[0]
 
 
 def test_flips_without_edge_are_counted_and_traced():
@@ -126,6 +136,53 @@ def test_levels_and_band():
         result, total = register_edges.unexplained(*waves(signals), [flop])
         assert (len(result), total) == (count, count)
         assert [move[4] for move in result] == [True, False][:count]
+
+
+def test_missed_edge():
+    # D has been high since 50 ns; Q must be high 10 ns after the edge at 100 ns
+    flop = register("xp", "sky130_fd_sc_hd__dfrtp_1", FLOP)
+    for delay, count in ((7e-9, 0), (13e-9, 1), (None, 1)):
+        q = LOW if delay is None else step(100.5e-9 + delay)
+        signals = {"lvdd": STEADY, "reset_b": STEADY, "clk": step(100e-9), "d": step(50e-9), "q": q}
+        misses, judged = register_edges.missed(*waves(signals), [flop])
+        assert (len(misses), judged) == (count, 1)
+        if count:
+            assert misses[0][0] == pytest.approx(100.5e-9, abs=1e-12) and misses[0][4]["D"] == pytest.approx(VDD)
+
+
+def test_missed_edge_sense():
+    # CLK rises at 100 ns and falls at 600 ns, D is high from 300 ns and Q stays low
+    signals = {"lvdd": STEADY, "reset_b": STEADY, "clk": [(0, 0), (100e-9, 0), (101e-9, VDD), (600e-9, VDD), (601e-9, 0), (1, 0)],
+               "d": step(300e-9), "q": LOW}
+    positive = register("xp", "sky130_fd_sc_hd__dfrtp_1", FLOP)
+    negative = register("xn", "sky130_fd_sc_hd__dfrtn_1", NEGATIVE_FLOP, clk_n="clk")
+    assert register_edges.missed(*waves(signals), [positive]) == ([], 1)
+    misses, judged = register_edges.missed(*waves(signals), [negative])
+    assert judged == 1 and misses[0][0] == pytest.approx(600.5e-9, abs=1e-12)
+
+
+def test_unsettled_data_and_reset_are_not_judged():
+    flop = register("xp", "sky130_fd_sc_hd__dfrtp_1", FLOP)
+    signals = {"lvdd": STEADY, "reset_b": STEADY, "clk": step(100e-9), "d": step(95e-9), "q": LOW}
+    assert register_edges.missed(*waves(signals), [flop]) == ([], 0)
+    signals = {"lvdd": STEADY, "reset_b": [(0, VDD), (105e-9, VDD), (106e-9, 0), (1, 0)], "clk": step(100e-9),
+               "d": step(50e-9), "q": LOW}
+    assert register_edges.missed(*waves(signals), [flop]) == ([], 0)
+
+
+@pytest.mark.parametrize("first, second", [("qa", "qb"), ("qb", "qa")])
+def test_two_misses_in_time_order(first, second):
+    clock = [(0, 0), (100e-9, 0), (101e-9, VDD), (600e-9, VDD), (601e-9, 0), (1, 0)]
+    flops = [register("xa", "sky130_fd_sc_hd__dfrtp_1", FLOP, q="qa"),
+             register("xb", "sky130_fd_sc_hd__dfrtn_1", NEGATIVE_FLOP, clk_n="clk", q="qb")]
+    signals = {"lvdd": STEADY, "reset_b": STEADY, "clk": clock, "d": step(50e-9), "qa": LOW, "qb": LOW}
+    if first == "qb":
+        # the positive-edge flop misses after the negative-edge one: its clock is inverted
+        signals["clk"] = [(0, VDD), (100e-9, VDD), (101e-9, 0), (600e-9, 0), (601e-9, VDD), (1, VDD)]
+    for order in (flops, flops[::-1]):
+        misses, judged = register_edges.missed(*waves(signals), order)
+        assert judged == 2
+        assert [miss[1] for miss in misses] == [f"x{first[1]}", f"x{second[1]}"]
 
 
 # two moves in either order

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Registers of the logic whose output changes state with no clock edge, reset, set or open gate to explain it."""
+"""Registers of the logic whose output changes state with no clock edge, reset, set or open gate to explain it, and
+flip-flops that miss an active edge."""
 
 import argparse
 import os
@@ -126,8 +127,8 @@ def moves(time, output, supply):
     return [(int(settled[k]), int(settled[k + 1]), bool(codes[k + 1] == 1)) for k in change]
 
 
-def unexplained(names, data, found):
-    """Each move that nothing explains, as (time, path, cell, output, rose, start, end, {pin: volts then})."""
+def signals(names, data):
+    """Time, and the voltage of a node as saved by the run."""
     if not names or names[0] != "time":
         raise EdgeError("the first variable of the run is not time")
     time = data[:, 0]
@@ -147,15 +148,26 @@ def unexplained(names, data, found):
             raise EdgeError(f"the run saved no voltage of node {node}")
         return data[:, column[node]]
 
+    return time, voltage
+
+
+def pins_of(cell, pins, voltage):
+    """Roles of the cell and its pins' voltages from its own ground."""
+    (kind, trigger, sign), asynchronous, output = roles(cell, list(pins))
+    ground = voltage(pins["vgnd"])
+    waves = {pin: voltage(node) - ground for pin, node in pins.items() if pin not in ("vgnd", "vnb", "vpb")}
+    waves["supply"] = waves.pop("vpwr")
+    return kind, trigger, sign, asynchronous, output, waves
+
+
+def unexplained(names, data, found):
+    """Each move that nothing explains, as (time, path, cell, output, rose, start, end, {pin: volts then})."""
+    time, voltage = signals(names, data)
     result, total = [], 0
     for path, cell, pins in found:
-        (kind, trigger, sign), asynchronous, output = roles(cell, list(pins))
-        ground = voltage(pins["vgnd"])
-        supply = voltage(pins["vpwr"]) - ground
+        kind, trigger, sign, asynchronous, output, waves = pins_of(cell, pins, voltage)
+        supply, clock, out = waves["supply"], waves[trigger], waves[output]
         half = supply / 2
-        clock = voltage(pins[trigger]) - ground
-        held = {pin: voltage(pins[pin]) - ground for pin in asynchronous}
-        out = voltage(pins[output]) - ground
         full = supply.max()
         edges = crossings(time, clock - half, sign) if kind != "open" else None
 
@@ -164,7 +176,7 @@ def unexplained(names, data, found):
             begin = time[start] - WINDOW
             if np.any(window(time, supply, begin, end) < POWER_UP * full):
                 continue
-            if any(np.any(window(time, held[pin] - half, begin, end) < 0) for pin in asynchronous):
+            if any(np.any(window(time, waves[pin] - half, begin, end) < 0) for pin in asynchronous):
                 continue
             if kind == "open":
                 if np.any(sign * window(time, clock - half, begin, end) > 0):
@@ -173,21 +185,90 @@ def unexplained(names, data, found):
                 continue
             middle = crossings(time[start:end + 1], out[start:end + 1] - half[start:end + 1], 1 if rose else -1)
             when = float(middle[-1]) if len(middle) else float(time[end])
-            levels = {pin.upper(): float(np.interp(when, time, values)) for pin, values in [(trigger, clock), *held.items()]}
+            levels = {pin.upper(): float(np.interp(when, time, waves[pin])) for pin in [trigger, *asynchronous]}
             levels["supply"] = float(np.interp(when, time, supply))
             result.append((when, path, cell, output.upper(), rose, float(time[start]), float(time[end]), levels))
     result.sort(key=lambda move: (move[0], move[1]))
     return result, total
 
 
-def report(result, total, count, out=sys.stdout):
-    for when, path, cell, output, rose, start, end, levels in result:
+def missed(names, data, found):
+    """Each active edge of a flip-flop that left its output short of the data held before it, as
+    (time, path, cell, output, {pin: volts}); and the number of edges judged."""
+    time, voltage = signals(names, data)
+    result, judged = [], 0
+    for path, cell, pins in found:
+        kind, trigger, sign, asynchronous, output, waves = pins_of(cell, pins, voltage)
+        if kind != "edge":
+            continue
+        supply = waves["supply"]
+        half = supply / 2
+        full = supply.max()
+        for edge in crossings(time, waves[trigger] - half, sign):
+            before, after = edge - WINDOW, edge + WINDOW
+            if after > time[-1]:
+                continue
+            if np.any(between(time, supply, before, after) < POWER_UP * full):
+                continue
+            if any(np.any(between(time, waves[pin] - half, before, after) < 0) for pin in asynchronous):
+                continue
+            data_level = level(time, waves, before, edge)
+            if data_level is None:
+                continue
+            judged += 1
+            expected = data_level if output == "q" else 1 - data_level
+            out = np.interp(after, time, waves[output])
+            rail = np.interp(after, time, supply)
+            if (out > HIGH * rail) if expected else (out < LOW * rail):
+                continue
+            levels = {"D": float(np.interp(edge, time, waves["d"])), output.upper(): float(out)}
+            levels.update({pin.upper(): float(np.interp(edge, time, waves[pin])) for pin in asynchronous})
+            levels["supply"] = float(np.interp(edge, time, supply))
+            result.append((float(edge), path, cell, output.upper(), levels))
+    result.sort(key=lambda miss: (miss[0], miss[1]))
+    return result, judged
+
+
+def between(time, value, start, stop):
+    """The value at start and stop, interpolated, and at every sample between them."""
+    inside = value[np.searchsorted(time, start, "right"):np.searchsorted(time, stop, "left")]
+    return np.concatenate([[np.interp(start, time, value)], inside, [np.interp(stop, time, value)]])
+
+
+def level(time, waves, start, stop):
+    """The level that a flip-flop's data held over the whole window: 1, 0, or None where it moved or is unknown."""
+    if "de" in waves:
+        # an enable low holds the output, so no edge there is judged
+        if np.any(between(time, waves["de"] - waves["supply"] / 2, start, stop) < 0):
+            return None
+    data = waves["d"]
+    if "sce" in waves:
+        select = between(time, waves["sce"] - HIGH * waves["supply"], start, stop)
+        if np.all(select > 0):
+            data = waves["scd"]
+        elif not np.all(between(time, waves["sce"] - LOW * waves["supply"], start, stop) < 0):
+            return None
+    value, supply = between(time, data, start, stop), between(time, waves["supply"], start, stop)
+    if np.all(value > HIGH * supply):
+        return 1
+    if np.all(value < LOW * supply):
+        return 0
+    return None
+
+
+def report(moved, total, misses, judged, count, out=sys.stdout):
+    for when, path, cell, output, rose, start, end, levels in moved:
         pins = ", ".join(f"{pin} {value:.4g} V" for pin, value in levels.items())
         print(f"register_edges: {path} ({cell}) {output} {'rose' if rose else 'fell'} at {when * 1e6:.6f} us "
               f"(between {start * 1e6:.6f} and {end * 1e6:.6f} us) with {pins}", file=out)
-    print(f"register_edges: {count} registers, {total} moves, {len(result)} with no edge, reset, set or open gate "
-          f"to explain them", file=out)
-    print(f"register_moves = {len(result)}", file=out)
+    for when, path, cell, output, levels in misses:
+        pins = ", ".join(f"{pin} {value:.4g} V" for pin, value in levels.items())
+        print(f"register_edges: {path} ({cell}) {output} missed its clock edge at {when * 1e6:.6f} us: {pins}, "
+              f"{output} read {WINDOW * 1e9:.0f} ns after the edge and the rest at the edge", file=out)
+    print(f"register_edges: {count} registers, {total} moves, {len(moved)} with no edge, reset, set or open gate "
+          f"to explain them; {judged} clock edges with settled data, {len(misses)} missed", file=out)
+    print(f"register_moves = {len(moved)}", file=out)
+    print(f"register_misses = {len(misses)}", file=out)
 
 
 def main(argv=None):
@@ -199,11 +280,12 @@ def main(argv=None):
         subcircuits, top = monitor.read_netlist(args.deck)
         found = registers(subcircuits, top)
         names, data = rawfile.read(args.raw)
-        result, total = unexplained(names, data, found)
+        moved, total = unexplained(names, data, found)
+        misses, judged = missed(names, data, found)
     except (EdgeError, monitor.MonitorError, rawfile.RawError) as error:
         print(f"register_edges: error: {error}", file=sys.stderr)
         return 1
-    report(result, total, len(found))
+    report(moved, total, misses, judged, len(found))
     return 0
 
 

@@ -139,7 +139,11 @@ tools/register_edges.py reads the same netlist and raw file and follows the outp
 | Clock gate | CLK through half the supply, either way |
 | Power-up | the cell's supply below 90% of its largest value in the run |
 
-The 10 ns exceed the largest clock-to-output and reset-to-output delay of these cells in the kit's slowest Liberty (6.74 ns for dfrtn_1 at ss, -40 C and 1.60 V, at 5 ns of input transition and 0.29 pF). Every other move is printed with its instance, time, direction, and the clock and reset voltages then, and counted as register_moves. A run where a register moves with no cause gives no figure that can be trusted, so the rows register_moves (pulse_rc) and idle_register_moves (idle) hold the count to 0 at every corner. The reset bench prints it too.
+The 10 ns exceed the largest clock-to-output and reset-to-output delay of these cells in the kit's slowest Liberty (6.74 ns for dfrtn_1 at ss, -40 C and 1.60 V, at 5 ns of input transition and 0.29 pF). Every other move is printed with its instance, time, direction, and the clock and reset voltages then, and counted as register_moves.
+
+The tool also judges each active edge of a flip-flop whose data (D, or SCD where SCE selects it) held one level for the 10 ns before the edge, with the supply up and no reset or set within 10 ns of it; edges where an enable (DE) is low are not judged. An output that is not at that level 10 ns after the edge is printed and counted as register_misses.
+
+A run where a register moves with no cause, or misses its edge, gives no figure that can be trusted. The rows register_moves and register_misses (pulse_rc) and idle_register_moves (idle) hold the counts to 0 at every corner; the idle bench stops its clock, so it has no edge to judge. The reset bench prints both counts too.
 
 ## Exits and resets
 
