@@ -20,10 +20,11 @@ REGISTER = re.compile(r"sky130_fd_sc_\w+__(s?e?df|s?dl(?!y))\w*")
 LOW = 0.3
 HIGH = 0.7
 
-# A cause counts from 10 ns before the output leaves its level until it gets to the other: the largest
-# clock-to-output and reset-to-output entry of the kit's registers in its slowest Liberty (ss, -40 C, 1.60 V) is
-# 6.74 ns (dfrtn_1), at 5 ns of input transition and 0.29 pF of load, beyond anything the logic drives. The upsets
-# seen so far came 49 ns and more after an edge.
+# A cause counts from 10 ns before the output leaves its level until it gets to the other, and a flip-flop's
+# output must stand at its data 10 ns after an edge: the largest clock-to-output and reset-to-output entry of the
+# kit's registers in its slowest Liberty (ss, -40 C, 1.60 V) is 6.74 ns (dfrtn_1), at 5 ns of input transition and
+# 0.29 pF of load, beyond anything the logic drives. The upsets seen so far came 52 ns after an edge of CLK, or
+# 1.2 ns before the register's own edge.
 WINDOW = 10e-9
 
 # A move while the cell's supply is below 90% of its largest value in the run is part of power-up.
