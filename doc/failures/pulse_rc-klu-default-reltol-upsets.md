@@ -20,8 +20,8 @@ Cause: a solver artifact, as in "Registers of the logic flipped on long time ste
 before its clock, and D had settled long before the missed edges. KLU alone does not upset: with reltol at 1e-4
 it gave no unexplained move or missed edge, the same fire time (183.10 us) and the same charges to 0.01 nC as the
 bench's own settings, in 32% less time. Its operating point differed in one way that no figure sees: the four
-CODE registers, whose reset comes from the logic and not from RST_N, started high instead of low, and CODE is
-high from the first edge.
+code registers, which clear only with RST_N low and every switch reported off (the ground switches report on at
+rest), started high instead of low, and they load CODE, tied high, at the start of phase 1 anyway.
 
 Fix: the channel benches keep reltol at 1e-4. pulse_rc now prints register_moves and register_misses, held to 0
 at every corner, so a run with such an upset fails its rows instead of giving a figure. `.option klu` at reltol
