@@ -42,9 +42,8 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .tran 100n 300u
 
-* Node voltages and the supplies' currents only: the registers' pins are the logic's nets, whose names follow
-* each synthesis, so every node voltage is kept for tools/register_edges.py.
-* Measure in the control section: with .meas lines and a control section, batch ngspice runs the analysis twice.
+* Save every node voltage for tools/register_edges.py: the registers' nets take new names at each synthesis.
+* Measure here, not with .meas lines: with those and a control section, batch ngspice runs the analysis twice.
 .control
 save allv i(viref) i(vlvdd) i(vhvdd) i(vvhl)
 set filetype=binary
