@@ -145,6 +145,15 @@ The tool also judges each active edge of a flip-flop whose data (D, or SCD where
 
 A run where a register moves with no cause, or misses its edge, gives no figure that can be trusted. The rows register_moves and register_misses (pulse_rc) and idle_register_moves (idle) hold the counts to 0 at every corner; the idle bench stops its clock, so it has no edge to judge. The reset bench prints both counts too.
 
+| Run (commit 7bc7f19 and later, extracted core, extracted kit cells) | Registers | Moves | Unexplained | Edges judged | Missed |
+|---|---|---|---|---|---|
+| pulse_rc, tt (read after the run) | 15 | 28 | 0 | 5,864 | 0 |
+| pulse_rc, ff_hot | 15 | 28 | 0 | 5,864 | 0 |
+| idle, tt / ss_cold / ss_hot / ff_hot | 42 | 4 / 4 / 42 / 0 | 0 | 0 | 0 |
+| pulse_rc, tt, with `.option klu` and reltol at its default | 15 | 24 | 1 | 5,864 | 2 |
+
+Every move of idle came while the supplies ramped or RST_N was low. The last row is a copy of the deck, not a bench (failures/pulse_rc-klu-default-reltol-upsets.md).
+
 ## Exits and resets
 
 Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence, each in phase 1, the interphase, and phase 2 before and after the handover; POL 0 and 1) is a case of the exits bench, which starts from an electrode charged as a full-scale phase 1 leaves it and judges the terminals and the channel's own devices at every corner (exits.md). Its figures are in the README's table. `make resets` keeps the long runs of a whole pulse with RST_N falling and CLK stopping in each phase. Its four cases at tt (working tree of 2026-12-21, extracted core) held at most 1.91 V on the channel's own 1.8 V devices, 5.11 V from gate to source and 9.55 V from drain to source on the 5 V devices, and 0.22 V forward on the channel's own junctions. The kit cells held 2.12 to 2.20 V and 0.32 to 0.42 V forward, as in the pending rows lv_rating and junction.
