@@ -152,7 +152,7 @@ A run where a register moves with no cause, or misses its edge, gives no figure 
 | idle, tt / ss_cold / ss_hot / ff_hot | 42 | 4 / 4 / 42 / 0 | 0 | 0 | 0 |
 | pulse_rc, tt, with `.option klu` and reltol at its default | 15 | 24 | 1 | 5,864 | 2 |
 
-Every move of idle came while the supplies ramped or RST_N was low. The last row is a copy of the deck, not a bench (failures/pulse_rc-klu-default-reltol-upsets.md).
+Every move of idle came in its first 6.2 us, while the supplies ramped. The last row is a copy of the deck, not a bench (failures/pulse_rc-klu-default-reltol-upsets.md).
 
 ## Exits and resets
 
