@@ -145,7 +145,7 @@ The tool also judges each active edge of a flip-flop whose data (D, or SCD where
 
 A run where a register moves with no cause, or misses its edge, gives no figure that can be trusted. The rows register_moves and register_misses (pulse_rc) and idle_register_moves (idle) hold the counts to 0 at every corner; the idle bench stops its clock, so it has no edge to judge. The reset bench prints both counts too.
 
-| Run (commit 7bc7f19 and later, extracted core, extracted kit cells) | Registers | Moves | Unexplained | Edges judged | Missed |
+| Run (decks of commit 7bc7f19, extracted core, extracted kit cells) | Registers | Moves | Unexplained | Edges judged | Missed |
 |---|---|---|---|---|---|
 | pulse_rc, tt (read after the run) | 15 | 28 | 0 | 5,864 | 0 |
 | pulse_rc, ff_hot | 15 | 28 | 0 | 5,864 | 0 |
