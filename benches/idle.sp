@@ -42,7 +42,18 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 .tran 100n 300u
 
-.meas tran supply avg par('i(viref)-i(vlvdd)-i(vhvdd)-i(vvhl)') from=250u to=300u
-.meas tran i_na param='supply*1e9'
+* Save every node voltage for tools/register_edges.py: the registers' nets take new names at each synthesis.
+* Measure here, not with .meas lines: with those and a control section, batch ngspice runs the analysis twice.
+.control
+save allv i(viref) i(vlvdd) i(vhvdd) i(vvhl)
+set filetype=binary
+run
+let supply_current = i(viref) - i(vlvdd) - i(vhvdd) - i(vvhl)
+meas tran supply avg supply_current from=250u to=300u
+let i_na = supply*1e9
+print i_na
+rusage time
+write idle.raw
+.endc
 
 .end

@@ -127,6 +127,33 @@ Each figure is printed twice: over every device, and with the suffix _analog ove
 
 Kit cells overshoot their rails for 5 to 15 ps on clock edges at ff_hot, so only a voltage held for 1 ns or longer counts against a rating. Every stress that the electrode drives lasts hundreds of nanoseconds or more and counts in full.
 
+## Register moves
+
+tools/register_edges.py reads the same netlist and raw file and follows the output of every register cell of the logic: the flip-flops, latches and clock gates of sky130_fd_sc_hd, found by name, with their pins taken from the cell's .subckt line. An output is low below 30% and high above 70% of its cell's supply (VPWR less VGND), and a move is a passage from one level to the other. A move is explained by any of these from 10 ns before the output leaves its level until it reaches the other:
+
+| Cause | Seen as |
+|---|---|
+| Active clock edge | CLK rising, or CLK_N falling, through half the supply |
+| Reset or set | RESET_B or SET_B below half the supply |
+| Transparent latch | GATE above, or GATE_N below, half the supply |
+| Clock gate | CLK through half the supply, either way |
+| Power-up | the cell's supply below 90% of its largest value in the run |
+
+The 10 ns exceed the largest clock-to-output and reset-to-output delay of these cells in the kit's slowest Liberty (6.74 ns for dfrtn_1 at ss, -40 C and 1.60 V, at 5 ns of input transition and 0.29 pF). Every other move is printed with its instance, time, direction, and the clock and reset voltages then, and counted as register_moves.
+
+The tool also judges each active edge of a flip-flop whose data (D, or SCD where SCE selects it) held one level for the 10 ns before the edge, with the supply up and no reset or set within 10 ns of it; edges where an enable (DE) is low are not judged. An output that is not at that level 10 ns after the edge is printed and counted as register_misses.
+
+A run where a register moves with no cause, or misses its edge, gives no figure that can be trusted. The rows register_moves and register_misses (pulse_rc) and idle_register_moves (idle) hold the counts to 0 at every corner; the idle bench stops its clock, so it has no edge to judge. The reset bench prints both counts too.
+
+| Run (decks of commit 7bc7f19, extracted core, extracted kit cells) | Registers | Moves | Unexplained | Edges judged | Missed |
+|---|---|---|---|---|---|
+| pulse_rc, tt (read after the run) | 15 | 28 | 0 | 5,864 | 0 |
+| pulse_rc, ff_hot | 15 | 28 | 0 | 5,864 | 0 |
+| idle, tt / ss_cold / ss_hot / ff_hot | 42 | 4 / 4 / 42 / 0 | 0 | 0 | 0 |
+| pulse_rc, tt, with `.option klu` and reltol at its default | 15 | 24 | 1 | 5,864 | 2 |
+
+Every move of idle came in its first 6.2 us, while the supplies ramped. The last row is a copy of the deck, not a bench (failures/pulse_rc-klu-default-reltol-upsets.md).
+
 ## Exits and resets
 
 Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence, each in phase 1, the interphase, and phase 2 before and after the handover; POL 0 and 1) is a case of the exits bench, which starts from an electrode charged as a full-scale phase 1 leaves it and judges the terminals and the channel's own devices at every corner (exits.md). Its figures are in the README's table. `make resets` keeps the long runs of a whole pulse with RST_N falling and CLK stopping in each phase. Its four cases at tt (working tree of 2026-12-21, extracted core) held at most 1.91 V on the channel's own 1.8 V devices, 5.11 V from gate to source and 9.55 V from drain to source on the 5 V devices, and 0.22 V forward on the channel's own junctions. The kit cells held 2.12 to 2.20 V and 0.32 to 0.42 V forward, as in the pending rows lv_rating and junction.
