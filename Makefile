@@ -8,7 +8,7 @@ RTL      := rtl/stim_clock_gate.sv rtl/stim_ctrl.sv rtl/stim_test.sv rtl/stim_lo
 PULSE_MINUTES := 15 to 25
 export TMPDIR := /tmp
 
-.PHONY: all logic cosim pulse test tools-test signoff resets crossed clean layout flow sweep
+.PHONY: all logic cosim pulse test tools-test signoff resets crossed clean layout flow sweep order
 
 all: logic
 
@@ -169,6 +169,33 @@ sweep: logic layout
 	test -s $(BUILD)/sweep/bench/spec/model/tt/model_parameters.txt
 	$(PYTHON) model/sweep.py $(BUILD)/sweep/bench/spec/model/tt --corner tt --out doc/electrode_sweep.md \
 	  --work $(BUILD)/sweep/runs --jobs $(CORES)
+
+# PULSE_RC UNDER THE OTHER LINEAR SOLVER AND WITH THE ELEMENT ORDER REVERSED, at typical
+# Three copies of the tracked tree run at once: as committed, without KLU, and with the element lines of the logic's
+# and the core's netlists reversed. Each copy's rows must lie within benches/order_tolerances.txt of the first.
+# About 20 minutes on 3 cores; doc/order.md keeps the result.
+ORDER := $(BUILD)/order
+
+order: logic layout
+	rm -rf $(ORDER)
+	for variant in committed sparse reversed; do \
+	  mkdir -p $(ORDER)/$$variant/build && git ls-files | tar -cf - -T - | tar -xf - -C $(ORDER)/$$variant && \
+	  cp -r $(BUILD)/logic $(BUILD)/layout $(ORDER)/$$variant/build/ || exit 1; \
+	done
+	sed -i 's/^\(\.option .*\) klu$$/\1/' $(ORDER)/sparse/benches/pulse_rc.sp
+	! grep -q '^\.option .*klu' $(ORDER)/sparse/benches/pulse_rc.sp
+	grep -q '^\.option .*klu' $(ORDER)/committed/benches/pulse_rc.sp
+	$(PYTHON) tools/reversed_netlist.py $(BUILD)/logic/stim_logic_pulse.spice $(ORDER)/reversed/build/logic/stim_logic_pulse.spice
+	$(PYTHON) tools/reversed_netlist.py $(BUILD)/layout/stim_core.spice $(ORDER)/reversed/build/layout/stim_core.spice
+	for variant in committed sparse reversed; do \
+	  (cd $(ORDER)/$$variant && signoff sim signoff/stim.toml pulse_rc --corner tt --out run > ../$$variant.log 2>&1) & \
+	done; wait
+	for variant in committed sparse reversed; do test -s $(ORDER)/$$variant/run/spec/values.csv || exit 1; done
+	status=0; for variant in sparse reversed; do \
+	  echo "$$variant against committed:"; \
+	  $(PYTHON) tools/compare_rows.py $(ORDER)/committed/run/spec/values.csv $(ORDER)/$$variant/run/spec/values.csv \
+	    benches/order_tolerances.txt || status=1; \
+	done; exit $$status
 
 # BLOCK BENCHES AT THE CROSSED CORNERS, from the schematic
 crossed:

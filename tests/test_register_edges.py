@@ -230,3 +230,23 @@ def test_delay_cells_are_not_registers():
     assert register_edges.REGISTER.fullmatch("sky130_fd_sc_hd__sedfxtp_1")
     assert not register_edges.REGISTER.fullmatch("sky130_fd_sc_hd__dlygate4sd3_1")
     assert not register_edges.REGISTER.fullmatch("sky130_fd_sc_hd__dlymetal6s2s_1")
+
+
+def test_edge_counts_from_the_clock_leaving_its_low_level():
+    # the output finishes its fall while the clock has passed 30% but not yet half the supply, as at ff_hot
+    clock = [(0, 0.0), (1.0e-6, 0.0), (1.0e-6 + 4e-9, 0.45 * VDD), (1.0e-6 + 8e-9, VDD), (1, VDD)]
+    output = [(0, VDD), (1.0e-6 + 2.5e-9, VDD), (1.0e-6 + 3.5e-9, 0.0), (1, 0.0)]
+    names, data = waves({"clk": clock, "q": output, "lvdd": STEADY, "reset_b": STEADY})
+    found = [register("x1", "sky130_fd_sc_hd__dfrtp_1", FLOP)]
+    moved, total = register_edges.unexplained(names, data, found)
+    assert total == 1 and moved == []
+
+
+def test_clock_still_low_when_the_output_moves_is_caught():
+    # the same fall, with the clock rising 1.2 ns after the output has reached its new level
+    clock = [(0, 0.0), (1.0e-6 + 4.7e-9, 0.0), (1.0e-6 + 8e-9, VDD), (1, VDD)]
+    output = [(0, VDD), (1.0e-6 + 2.5e-9, VDD), (1.0e-6 + 3.5e-9, 0.0), (1, 0.0)]
+    names, data = waves({"clk": clock, "q": output, "lvdd": STEADY, "reset_b": STEADY})
+    found = [register("x1", "sky130_fd_sc_hd__dfrtp_1", FLOP)]
+    moved, total = register_edges.unexplained(names, data, found)
+    assert total == 1 and len(moved) == 1

@@ -111,6 +111,16 @@ def crossings(time, value, sign):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def started(time, clock, supply, sign):
+    """Times at which a clock leaves its inactive level towards its active edge (sign 1 rising, -1 falling, 0 either).
+
+    An edge counts from there, not from half the supply: at ff_hot a flip-flop's output can finish its move within
+    the step in which its clock passes from 30% to 45% of the supply."""
+    rising = crossings(time, clock - LOW * supply, 1) if sign >= 0 else np.array([])
+    falling = crossings(time, clock - HIGH * supply, -1) if sign <= 0 else np.array([])
+    return np.sort(np.concatenate([rising, falling]))
+
+
 def window(time, value, start, end):
     """The value at start, interpolated, and at every sample after it up to index end."""
     first = np.searchsorted(time, start, "right")
@@ -170,7 +180,7 @@ def unexplained(names, data, found):
         supply, clock, out = waves["supply"], waves[trigger], waves[output]
         half = supply / 2
         full = supply.max()
-        edges = crossings(time, clock - half, sign) if kind != "open" else None
+        edges = started(time, clock, supply, sign) if kind != "open" else None
 
         for start, end, rose in moves(time, out, supply):
             total += 1
@@ -180,7 +190,8 @@ def unexplained(names, data, found):
             if any(np.any(window(time, waves[pin] - half, begin, end) < 0) for pin in asynchronous):
                 continue
             if kind == "open":
-                if np.any(sign * window(time, clock - half, begin, end) > 0):
+                inactive = (LOW if sign > 0 else HIGH) * supply
+                if np.any(sign * window(time, clock - inactive, begin, end) > 0):
                     continue
             elif np.any((edges >= begin) & (edges <= time[end])):
                 continue

@@ -1,0 +1,2 @@
+.subckt cell a b
+R1 a b 1k
