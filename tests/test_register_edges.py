@@ -250,3 +250,32 @@ def test_clock_still_low_when_the_output_moves_is_caught():
     found = [register("x1", "sky130_fd_sc_hd__dfrtp_1", FLOP)]
     moved, total = register_edges.unexplained(names, data, found)
     assert total == 1 and len(moved) == 1
+
+
+def sampled(signals, time):
+    """names and data of a run sampled at the given times, from {node: [(seconds, volts), ...]}."""
+    signals = {"d": LOW, **signals}
+    names = ["time"] + [f"v({node})" for node in signals]
+    data = np.column_stack([time] + [np.interp(time, *zip(*points)) for points in signals.values()])
+    return names, data
+
+
+def latch_set_before_its_gate(early):
+    # a run whose largest step is 20 ns; the latch's output rises `early` seconds before its gate opens
+    time = np.concatenate([np.arange(0, 1e-6, 20e-9), np.arange(1e-6, 2e-6, 0.5e-9)])
+    opened = 1.5e-6
+    gate = [(0, VDD), (opened, VDD), (opened + 1e-9, 0.0), (opened + 5e-9, 0.0), (opened + 6e-9, VDD), (1, VDD)]
+    output = [(0, 0.0), (opened - early, 0.0), (opened - early + 0.5e-9, VDD), (1, VDD)]
+    names, data = sampled({"gate_n": gate, "q": output, "lvdd": STEADY}, time)
+    found = [register("x1", "sky130_fd_sc_hd__dlxtn_1", LATCH_LOW)]
+    return register_edges.unexplained(names, data, found)
+
+
+def test_latch_set_within_one_largest_step_before_its_gate_is_explained():
+    moved, total = latch_set_before_its_gate(10e-9)
+    assert total == 1 and moved == []
+
+
+def test_latch_set_two_largest_steps_before_its_gate_is_caught():
+    moved, total = latch_set_before_its_gate(45e-9)
+    assert total == 1 and len(moved) == 1

@@ -175,6 +175,12 @@ def unexplained(names, data, found):
     """Each move that nothing explains, as (time, path, cell, output, rose, start, end, {pin: volts then})."""
     time, voltage = signals(names, data)
     result, total = [], 0
+
+    # ngspice retries a rejected step from the iterate that failed, so a trial step that crossed an edge can leave
+    # a register set before the accepted solution brings the edge. A cause therefore counts until one largest step
+    # of the run after the move; a register that moves with no edge at all is still counted.
+    late = float(np.max(np.diff(time)))
+
     for path, cell, pins in found:
         kind, trigger, sign, asynchronous, output, waves = pins_of(cell, pins, voltage)
         supply, clock, out = waves["supply"], waves[trigger], waves[output]
@@ -185,15 +191,17 @@ def unexplained(names, data, found):
         for start, end, rose in moves(time, out, supply):
             total += 1
             begin = time[start] - WINDOW
+            stop = time[end] + late
+            last = min(int(np.searchsorted(time, stop, "right")) - 1, len(time) - 1)
             if np.any(window(time, supply, begin, end) < POWER_UP * full):
                 continue
-            if any(np.any(window(time, waves[pin] - half, begin, end) < 0) for pin in asynchronous):
+            if any(np.any(window(time, waves[pin] - half, begin, last) < 0) for pin in asynchronous):
                 continue
             if kind == "open":
                 inactive = (LOW if sign > 0 else HIGH) * supply
-                if np.any(sign * window(time, clock - inactive, begin, end) > 0):
+                if np.any(sign * window(time, clock - inactive, begin, last) > 0):
                     continue
-            elif np.any((edges >= begin) & (edges <= time[end])):
+            elif np.any((edges >= begin) & (edges <= stop)):
                 continue
             middle = crossings(time[start:end + 1], out[start:end + 1] - half[start:end + 1], 1 if rose else -1)
             when = float(middle[-1]) if len(middle) else float(time[end])

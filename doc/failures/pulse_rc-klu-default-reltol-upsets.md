@@ -23,6 +23,6 @@ bench's own settings, in 32% less time. Its operating point differed in one way 
 code registers, which clear only with RST_N low and every switch reported off (the ground switches report on at
 rest), started high instead of low, and they load CODE, tied high, at the start of phase 1 anyway.
 
-Fix: the channel benches keep reltol at 1e-4. pulse_rc now prints register_moves and register_misses, held to 0
-at every corner, so a run with such an upset fails its rows instead of giving a figure. `.option klu` at reltol
-1e-4 is left for a later change of the benches.
+Fix: pulse_rc prints register_moves and register_misses, held to 0 at every corner, so a run with such an upset
+fails its rows instead of giving a figure. The cause of the upsets, ngspice's retry of a rejected step from the
+iterate that failed, and the bench's settings since are in "The handover register set by a rejected time step".
