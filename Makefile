@@ -1,4 +1,6 @@
+# The kit's Magic start-up file and the decks' model lines read PDK_ROOT from the environment.
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
@@ -104,7 +106,7 @@ test: tools-test signoff
 
 # ONE PULSE AT TYPICAL
 # signoff sim exits non-zero when a row is missed, so the plot follows whenever the run wrote its waveform.
-pulse: logic
+pulse: logic layout
 	@echo "pulse_rc at tt: about $(PULSE_MINUTES) minutes of ngspice"
 	rm -rf $(BUILD)/pulse
 	-signoff sim signoff/stim.toml pulse_rc --corner tt --out $(BUILD)/pulse
@@ -114,7 +116,7 @@ pulse: logic
 	$(PYTHON) tools/plot_pulse.py $$raw $(BUILD)/pulse/pulse_rc_tt.png && echo "plot: $(BUILD)/pulse/pulse_rc_tt.png"
 
 # RESETS WITH THE CLOCK STOPPED: phase 1, interphase, phase 2 before and after the handover
-resets: logic
+resets: logic layout
 	signoff sim signoff/stim.toml reset --corner tt --at treset=60.3e-6,115.3e-6,140.3e-6,185.3e-6 -j $(CORES) --out $(BUILD)/resets
 
 # ELECTRODE SWEEP ON THE MODEL, from the block runs of the model bench at tt; two cases also on transistors

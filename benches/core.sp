@@ -1,5 +1,5 @@
 Drawn core: full scale into 6.2 kOhm from HVDD 9.0 V through SWD0 and the cascode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_core.spice
 .param vdd=1.8 hvdd=9.0
 .param iset=1.125m

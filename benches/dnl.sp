@@ -1,5 +1,5 @@
 DAC path into 1 kOhm: one operating point per code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_core.spice
 .include ../cells/stim_highside.spice
 .include ../cells/stim_comp.spice

@@ -1,5 +1,5 @@
 Whole channel: one full-scale biphasic pulse on 1 kOhm + 33 nF
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
 * the logic with TEST, TCLK and SCAN_EN tied low, as driven here (Makefile, proven equal to the whole netlist)
 .include ../build/logic/stim_logic_pulse.spice

@@ -1,5 +1,5 @@
 Whole channel: production test into the dummy electrode at code 1, result shifted out
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/stim_channel.spice
 .include ../build/logic/stim_logic.spice
 .param vdd=1.8 hvdd=9.5

@@ -1,5 +1,5 @@
 Cascode block: DX against DT at full scale
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/stim_cascode.spice
 .param vdd=1.8
 

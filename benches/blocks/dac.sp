@@ -1,5 +1,5 @@
 DAC block: full scale, knee, output resistance, codes, bias and off currents
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/stim_dac.spice
 .include ../../cells/stim_cascode.spice
 .param vdd=1.8 hvdd=9.5

@@ -1,5 +1,5 @@
 DAC block: enable with all bits, settling and turn-off
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/stim_dac.spice
 .include ../../cells/stim_cascode.spice
 .param vdd=1.8 hvdd=9.5

@@ -1,5 +1,5 @@
 High-side block: on resistance and static current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/stim_highside.spice
 .param vdd=1.8 hvdd=9.5
 

@@ -1,6 +1,6 @@
 DAC start-up: enable with the supply up, and supply ramp with EN high
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../cells/stim_dac.spice
 .include ../../cells/stim_cascode.spice
 .include ../../cells/stim_comp.spice
