@@ -2,8 +2,8 @@
 * The kit's combined model of this junction carries a series resistor of 900e-12 Ohm um2, which ngspice turns into a
 * node 1.5 pOhm from the well. It stalls the run (time step too small) once the well floats between its two
 * switches. The kit's own model without the resistor is used instead, scaled by the combined library's corner
-* parameters so that its capacitance is the same. ngspice takes PDK_ROOT from its environment.
-.include $PDK_ROOT/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice
+* parameters so that its capacitance is the same. The configurations include that model file from $PDK_ROOT before
+* this one.
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/0.00038945}
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
 
