@@ -7,28 +7,32 @@ Whole channel: one way into rest from a charged 1 kOhm + 33 nF electrode
 
 * case
 * way 1: end of phase 2; ways 2 to 5: RST_N low; ways 6 to 9: illegal STATE;
-* each group in phase 1, interphase, phase 2 before and phase 2 after the handover
+* each group in phase 1, interphase, phase 2 before and phase 2 after the handover;
+* way 10: end of a balanced phase 2, from a discharged electrode
 .param pol=0 way=1
-.param kind={way == 1 ? 0 : (way <= 5 ? 1 : 2)}
-.param stage={way == 1 ? 4 : (way <= 5 ? way - 1 : way - 5)}
+.param kind={way == 1 || way == 10 ? 0 : (way <= 5 ? 1 : 2)}
+.param stage={way == 1 || way == 10 ? 4 : (way <= 5 ? way - 1 : way - 5)}
 .param segment={min(stage, 3)}
 
 * walk: STATE moves 50 ns after a rising edge of CLK; phase 1 2 us, interphase 1 us, phase 2 2 us before and
 * 3 us after the handover
+* Way 10 keeps phase 2 as long as phase 1, so that the DAC conducts 1.5 us in each and the electrode ends phase 2
+* near 0 V, as a whole pulse does. Its comparator hands over as phase 2 starts, as on a large capacitor.
 .param t1=1.05u t2=3.05u t3=4.05u
-.param t4={stage == 4 ? t3 + 3u : t3 + 2u}
+.param t4={stage == 4 && way != 10 ? t3 + 3u : t3 + 2u}
 .param texit={segment == 1 ? t2 : (segment == 2 ? t3 : t4)}
 .param tstop={texit + 2u}
 .param maxstep=50n
 
 * Save from 2.6 us on, once the phase 1 switches have closed. Opening the ground switches at the start of phase 1
 * interrupts the 3.4 mA that the charged electrode drives through them and kicks the terminals below ground, which
-* no real pulse does, because its electrode is discharged then.
-.param tsave=2.6u
+* no real pulse does, because its electrode is discharged then. Way 10 starts discharged and is saved from 1 us, so
+* that it covers the start of phase 1 too.
+.param tsave={way == 10 ? 1u : 2.6u}
 
 * Start the capacitor above the 3.41 V of a full-scale phase 1, because the ground switches discharge it for
 * 1.5 us before phase 1. After the handover cases start low enough for the comparator to fire as phase 2 starts.
-.param vstart={stage == 4 ? 1.32 : (stage == 1 ? 3.55 : 3.58)}
+.param vstart={way == 10 ? 0 : (stage == 4 ? 1.32 : (stage == 1 ? 3.55 : 3.58))}
 
 * STATE levels: the legal walk up to the exit, then the level of the exit
 .param exit0={kind == 0 ? 0 : (kind == 1 ? (segment == 2 ? 0 : 1) : (segment == 3 ? 0 : 1))}
@@ -72,7 +76,7 @@ RTEST test_source test 1k
 RTCLK test_source tclk 1k
 RSCAN test_source scan_en 1k
 
-* electrode, charged with the return side higher
+* electrode, charged with the return side higher, or discharged in way 10
 RELEC e0 middle 1k
 CELEC middle e1 33n
 .ic v(middle)={(2*pol - 1)*vstart}
@@ -90,14 +94,20 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 set filetype=binary
 run
 
-* terminal extremes
+* terminal extremes: E0, E1 and the dummy electrode's TL
 let e_low = vecmin(v(e0))
 if vecmin(v(e1)) < e_low
   let e_low = vecmin(v(e1))
 end
+if vecmin(v(xchan.tl)) < e_low
+  let e_low = vecmin(v(xchan.tl))
+end
 let e_high = vecmax(v(e0))
 if vecmax(v(e1)) > e_high
   let e_high = vecmax(v(e1))
+end
+if vecmax(v(xchan.tl)) > e_high
+  let e_high = vecmax(v(xchan.tl))
 end
 let e_low_v = e_low
 let e_high_v = e_high - hvddc

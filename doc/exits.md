@@ -1,6 +1,6 @@
 # Exits into rest
 
-Every entry into REST must keep E0 and E1 between -0.3 V and HVDD + 0.25 V and every device within its rating (1.98 V on 1.8 V devices, 5.5 V gate-source and 10.5 V drain-source on 5 V devices, no junction forward-biased beyond 0.3 V for 1 ns), with the electrode charged as a full-scale phase 1 leaves it. The bench exits (benches/exits.sp) takes the channel into REST one way at a time and judges these limits as the rows exit_low, exit_high, exit_lv, exit_hv_vgs, exit_hv_vds and exit_junction at every corner. The ratings are judged on the channel's own devices. The kit cells of the logic are printed beside them and not judged here.
+Every entry into REST must keep E0 and E1 between -0.3 V and HVDD + 0.25 V and every device within its rating (1.98 V on 1.8 V devices, 5.5 V gate-source and 10.5 V drain-source on 5 V devices, no junction forward-biased beyond 0.3 V for 1 ns), both with the electrode charged as a full-scale phase 1 leaves it and with the electrode back near 0 V as a balanced pulse ends. The bench exits (benches/exits.sp) takes the channel into REST one way at a time and judges these limits as the rows exit_low, exit_high, exit_lv, exit_hv_vgs, exit_hv_vds and exit_junction at every corner. The terminal rows also judge TL, the low side of the dummy electrode inside the channel (stim_dummy.md), which has no pad but floats on E1 during a pulse. The ratings are judged on the channel's own devices. The kit cells of the logic are printed beside them and not judged here.
 
 ## Bench
 
@@ -13,15 +13,18 @@ The deck is the whole channel as in pulse_rc: the same supplies, the IREF mirror
 | STATE to INTERPHASE | 3.05 us |
 | STATE to PHASE2 | 4.05 us |
 | Exit in phase 1, interphase, phase 2 before and after the handover | 3.05, 4.05, 6.05, 7.05 us |
+| Exit at the end of a balanced phase 2 (way 10) | 6.05 us |
 | End of the run | exit + 2 us |
 
 STATE moves 50 ns after a rising CLK edge and the logic samples it at the next falling edge, 0.45 us later. In the reset cases STATE holds and RST_N falls 0.25 us after the exit time, with CLK still running, and stays low. The capacitor starts at 3.55 V (phase 1 cases) or 3.58 V (interphase and phase 2 before the handover), so that it holds 3.41 V, the charge of a full-scale phase 1, at the exit after the ground switches have drained it for 1.5 us in the first rest. After the handover the cases start it at 1.32 V, so that the comparator fires within about 0.2 us of the DAC turning on in phase 2 (5.12 us at tt). The bench prints the capacitor voltage at the exit (charge_v) and whether SWH_A reported on before it (handover).
 
-The run is saved from 2.6 us on. Opening both ground switches into phase 1 with a charged electrode kicks E_A to the junction clamp, which no real pulse does (see "A false junction stress at the start of phase 1 in the exits bench").
+Way 10 is a whole short pulse instead: the capacitor starts at 0 V, and phase 2 lasts as long as phase 1, so that the DAC conducts 1.5 us in each (2.0 to 3.5 us and 5.0 to 6.5 us) and the electrode ends phase 2 within about 20 mV of 0 V. Phase 1 leaves only about 50 mV on the capacitor, less than phase 2's IR drop, so the comparator hands over as phase 2 starts, as it does on a large capacitor. At the exit E_A is at HVDD, E_R at HVDD less the IR drop, and SWG_A closes while the DAC still sinks, as at the end of a whole pulse.
+
+The run is saved from 2.6 us on. Opening both ground switches into phase 1 with a charged electrode kicks E_A to the junction clamp, which no real pulse does (see "A false junction stress at the start of phase 1 in the exits bench"). Way 10 starts discharged, as a real pulse does, and is saved from 1 us, so that it covers the start of phase 1 too.
 
 ## Cases
 
-The deck parameters pol and way select the case, and every row sweeps `at = {pol = [0, 1], way = [1, ..., 9]}`.
+The deck parameters pol and way select the case, and every row sweeps `at = {pol = [0, 1], way = [1, ..., 10]}`.
 
 | way | Exit | Phase at the exit | STATE after the exit |
 |---|---|---|---|
@@ -34,13 +37,16 @@ The deck parameters pol and way select the case, and every row sweeps `at = {pol
 | 7 | Illegal STATE | INTERPHASE | PHASE1 |
 | 8 | Illegal STATE | PHASE2 before the handover | INTERPHASE |
 | 9 | Illegal STATE | PHASE2 after the handover | INTERPHASE |
+| 10 | End of a balanced PHASE2, from a discharged electrode | PHASE2 after the handover | REST |
+
+Each exit row thus judges 20 cases at every corner. Ways 1 to 9 cover each way into rest from an electrode charged as a full-scale phase 1 leaves it, saved from 2.6 us to 2 us after the exit, which leaves out the start of phase 1. Way 10 covers a whole balanced pulse on a discharged electrode, saved from 1 us: the start of phase 1, where T_G opens and kicks TL, a handover as phase 2 starts, and the exit with the electrode near 0 V, where SWG_A pulls E_A to ground while the DAC still sinks from E_R. The start of phase 1 and a handover late in phase 2 on 1 kOhm + 33 nF with 100 us phases stay with pulse_rc.
 
 ## Figures
 
 | Figure | Meaning | Row |
 |---|---|---|
-| e_low_v | Lowest voltage of E0 or E1 over the saved run | exit_low, at least -0.3 V |
-| e_high_v | Highest voltage of E0 or E1 less HVDD | exit_high, at most 0.25 V |
+| e_low_v | Lowest voltage of E0, E1 or TL (xchan.tl) over the saved run | exit_low, at least -0.3 V |
+| e_high_v | Highest voltage of E0, E1 or TL less HVDD | exit_high, at most 0.25 V |
 | lv_analog_max_v | Largest voltage held 1 ns across any 1.8 V device of the channel's own blocks | exit_lv, at most 1.98 V |
 | hv_vgs_analog_max_v | The same for gate-source of 5 V devices | exit_hv_vgs, at most 5.5 V |
 | hv_vds_analog_max_v | The same for drain-source of 5 V devices | exit_hv_vds, at most 10.5 V |
@@ -71,4 +77,20 @@ The two agree within 10 mV, the 50 ns run lying on the high side for e_high_v an
 
 ## Results
 
-The README's table holds each row's spread over the 18 cases at every corner, from the fresh-clone CI run named there (extracted core). Every case reached its phase, and the handover came before the exit in the cases after it. exit_lv is missed at ff_hot only (2.01 to 2.04 V on comparator devices, with LVDD at 1.98 V) and stands in signoff/pending; every other exit row is met at every corner.
+The README's table holds each row's spread over the 18 cases of ways 1 to 9 at every corner, from the fresh-clone CI run named there (extracted core), with E0 and E1 as the only terminals. Every case reached its phase, and the handover came before the exit in the cases after it. exit_lv is missed at ff_hot only (2.01 to 2.04 V on comparator devices, with LVDD at 1.98 V) and stands in signoff/pending; every other exit row was met at every corner.
+
+Way 10 (`signoff sim signoff/stim.toml exits --corner CORNER --at pol=POL --at way=10`, working tree of 2026-12-21 on branch repairs, extracted core, the other blocks from their schematics):
+
+| Figure | tt, POL 0 | tt, POL 1 | ss_cold, POL 0 | ff_hot, POL 0 |
+|---|---|---|---|---|
+| handover | 1 | 1 | 1 | 1 |
+| charge_v (V) | -0.0146 | -0.0166 | -0.0137 | -0.0140 |
+| e_low_v (V), TL at the start of phase 1 | -0.407 | -0.407 | -0.405 | -0.393 |
+| E_R at the exit (V), from the raw file | -0.222 | -0.231 | -0.208 | -0.218 |
+| e_high_v (V) | -0.0010 | -0.0007 | -0.0006 | -0.0026 |
+| lv_analog_max_v (V) | 1.928 | 1.927 | 1.734 | 2.136 |
+| hv_vgs_analog_max_v (V) | 5.151 | 5.148 | 5.248 | 5.187 |
+| hv_vds_analog_max_v (V) | 9.513 | 9.512 | 9.011 | 10.016 |
+| fwd_analog_max_v (V) | 0.195 | 0.202 | 0.222 | 0.167 |
+
+exit_low is missed in every way 10 run: T_G's falling gate kicks TL to about -0.40 V for 0.2 ns at the start of phase 1 (see "TL below -0.3 V at the start of phase 1"). The exit itself dips E_R to -0.21 to -0.23 V for about 0.2 ns, as at the end of pulse_rc. At ff_hot exit_lv is missed by XREF of stim_comp (2.136 V held), the node that misses channel_lv as the bias turns on in phase 1. POL 1 at ss_cold and ff_hot, and ss_hot, were not run.
