@@ -107,6 +107,8 @@ test: tools-test signoff
 # ONE PULSE AT TYPICAL
 # signoff sim exits non-zero when a row is missed, so the plot follows whenever the run wrote its waveform.
 pulse: logic layout
+	@$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || \
+	  { echo "pulse: the plot needs the Python packages of requirements.txt (pip install -r requirements.txt)"; exit 1; }
 	@echo "pulse_rc at tt: about $(PULSE_MINUTES) minutes of ngspice"
 	rm -rf $(BUILD)/pulse
 	-signoff sim signoff/stim.toml pulse_rc --corner tt --out $(BUILD)/pulse
