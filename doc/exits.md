@@ -79,18 +79,22 @@ The two agree within 10 mV, the 50 ns run lying on the high side for e_high_v an
 
 The README's table holds each row's spread over the 18 cases of ways 1 to 9 at every corner, from the fresh-clone CI run named there (extracted core), with E0 and E1 as the only terminals. Every case reached its phase, and the handover came before the exit in the cases after it. exit_lv is missed at ff_hot only (2.01 to 2.04 V on comparator devices, with LVDD at 1.98 V) and stands in signoff/pending; every other exit row was met at every corner.
 
-Way 10 (`signoff sim signoff/stim.toml exits --corner CORNER --at pol=POL --at way=10`, working tree of 2026-12-21 on branch repairs, extracted core, the other blocks from their schematics):
+Way 10 (`signoff sim signoff/stim.toml exits --corner CORNER --at pol=POL --at way=10`, working tree of 2026-12-21 on branch repairs, extracted core, the other blocks from their schematics; E_R at the exit read from each run's raw file):
 
-| Figure | tt, POL 0 | tt, POL 1 | ss_cold, POL 0 | ff_hot, POL 0 |
-|---|---|---|---|---|
-| handover | 1 | 1 | 1 | 1 |
-| charge_v (V) | -0.0146 | -0.0166 | -0.0137 | -0.0140 |
-| e_low_v (V), TL at the start of phase 1 | -0.407 | -0.407 | -0.405 | -0.393 |
-| E_R at the exit (V), from the raw file | -0.222 | -0.231 | -0.208 | -0.218 |
-| e_high_v (V) | -0.0010 | -0.0007 | -0.0006 | -0.0026 |
-| lv_analog_max_v (V) | 1.928 | 1.927 | 1.734 | 2.136 |
-| hv_vgs_analog_max_v (V) | 5.151 | 5.148 | 5.248 | 5.187 |
-| hv_vds_analog_max_v (V) | 9.513 | 9.512 | 9.011 | 10.016 |
-| fwd_analog_max_v (V) | 0.195 | 0.202 | 0.222 | 0.167 |
+| Figure | tt, POL 0 | tt, POL 1 | ss_cold, POL 0 | ss_hot, POL 0 | ff_hot, POL 0 |
+|---|---|---|---|---|---|
+| handover | 1 | 1 | 1 | 1 | 1 |
+| charge_v (V) | -0.0146 | -0.0166 | -0.0137 | -0.0140 | -0.0140 |
+| e_low_v (V), TL at the start of phase 1 | -0.407 | -0.407 | -0.405 | -0.372 | -0.393 |
+| E_R at the exit (V) | -0.222 | -0.231 | -0.208 | -0.184 | -0.218 |
+| e_high_v (V) | -0.0010 | -0.0007 | -0.0006 | -0.0015 | -0.0026 |
+| lv_analog_max_v (V) | 1.928 | 1.927 | 1.734 | 1.721 | 2.136 |
+| hv_vgs_analog_max_v (V) | 5.151 | 5.148 | 5.248 | 5.165 | 5.187 |
+| hv_vds_analog_max_v (V) | 9.513 | 9.512 | 9.011 | 9.009 | 10.016 |
+| fwd_analog_max_v (V) | 0.195 | 0.202 | 0.222 | 0.163 | 0.167 |
 
-exit_low is missed in every way 10 run: T_G's falling gate kicks TL to about -0.40 V for 0.2 ns at the start of phase 1 (see "TL below -0.3 V at the start of phase 1"). The exit itself dips E_R to -0.21 to -0.23 V for about 0.2 ns, as at the end of pulse_rc. At ff_hot exit_lv is missed by XREF of stim_comp (2.136 V held), the node that misses channel_lv as the bias turns on in phase 1. POL 1 at ss_cold and ff_hot, and ss_hot, were not run.
+exit_low is missed in every way 10 run: T_G's falling gate kicks TL to -0.37 to -0.41 V for about 0.2 ns at the start of phase 1 (see "TL below -0.3 V at the start of phase 1"). The exit itself dips E_R to -0.18 to -0.23 V for about 0.2 ns. The fresh-clone `make pulse` of the same branch (pulse_rc, tt, commit 6f10deb) gave -0.224 V on E1 at its exit (220.52 us) and -0.398 V on TL at the start of its phase 1 (10.50 us), so the short pulse shows both events as a whole pulse does. At ff_hot exit_lv is missed by XREF of stim_comp (2.136 V held), the node that misses channel_lv as the bias turns on in phase 1; elsewhere the comparator's input pair holds the largest voltage. POL 1 at ss_cold, ss_hot and ff_hot was not run.
+
+Run with a largest step of 1 ns (`--at maxstep=1e-9`, tt, POL 0), way 10 gave e_low_v -0.410 V, E_R -0.221 V at the exit, charge_v -0.0148 V and fwd_analog_max_v 0.196 V, within 3 mV of the 50 ns run.
+
+Ways 1 to 9 with TL among the terminals (tt, POL 0 and 1, same tree): TL set neither extreme in any case, its lowest being -0.002 V. e_low_v spans -0.051 to -0.018 V and e_high_v -0.176 to 0.111 V, and every exit row is met. In the POL 1 cases after the handover (ways 1, 5 and 9) the handover did not come: handover 0, charge_v 1.234 V, and the bench before way 10 and TL gives the same (see "No handover before the exit in the POL 1 exits after the handover at tt").
