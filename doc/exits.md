@@ -81,19 +81,19 @@ The README's table holds each row's spread over the 18 cases of ways 1 to 9 at e
 
 Way 10 (`signoff sim signoff/stim.toml exits --corner CORNER --at pol=POL --at way=10`, working tree of 2026-12-21 on branch repairs, extracted core, the other blocks from their schematics; E_R at the exit read from each run's raw file):
 
-| Figure | tt, POL 0 | tt, POL 1 | ss_cold, POL 0 | ss_hot, POL 0 | ff_hot, POL 0 | ss_cold, POL 1 | ff_hot, POL 1 |
-|---|---|---|---|---|---|---|---|
-| handover | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| charge_v (V) | -0.0146 | -0.0166 | -0.0137 | -0.0140 | -0.0140 | -0.0147 | -0.0163 |
-| e_low_v (V), TL at the start of phase 1 | -0.407 | -0.407 | -0.405 | -0.372 | -0.393 | -0.405 | -0.381 |
-| E_R at the exit (V) | -0.222 | -0.231 | -0.208 | -0.184 | -0.218 | -0.218 | -0.181 |
-| e_high_v (V) | -0.0010 | -0.0007 | -0.0006 | -0.0015 | -0.0026 | -0.0005 | -0.0011 |
-| lv_analog_max_v (V) | 1.928 | 1.927 | 1.734 | 1.721 | 2.136 | 1.737 | 2.136 |
-| hv_vgs_analog_max_v (V) | 5.151 | 5.148 | 5.248 | 5.165 | 5.187 | 5.248 | 5.183 |
-| hv_vds_analog_max_v (V) | 9.513 | 9.512 | 9.011 | 9.009 | 10.016 | 9.011 | 10.016 |
-| fwd_analog_max_v (V) | 0.195 | 0.202 | 0.222 | 0.163 | 0.167 | 0.221 | 0.171 |
+| Figure | tt, POL 0 | tt, POL 1 | ss_cold, POL 0 | ss_hot, POL 0 | ff_hot, POL 0 | ss_cold, POL 1 | ff_hot, POL 1 | ss_hot, POL 1 |
+|---|---|---|---|---|---|---|---|---|
+| handover | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| charge_v (V) | -0.0146 | -0.0166 | -0.0137 | -0.0140 | -0.0140 | -0.0147 | -0.0163 | -0.0154 |
+| e_low_v (V), TL at the start of phase 1 | -0.407 | -0.407 | -0.405 | -0.372 | -0.393 | -0.405 | -0.381 | -0.372 |
+| E_R at the exit (V) | -0.222 | -0.231 | -0.208 | -0.184 | -0.218 | -0.218 | -0.181 | -0.198 |
+| e_high_v (V) | -0.0010 | -0.0007 | -0.0006 | -0.0015 | -0.0026 | -0.0005 | -0.0011 | -0.0010 |
+| lv_analog_max_v (V) | 1.928 | 1.927 | 1.734 | 1.721 | 2.136 | 1.737 | 2.136 | 1.724 |
+| hv_vgs_analog_max_v (V) | 5.151 | 5.148 | 5.248 | 5.165 | 5.187 | 5.248 | 5.183 | 5.160 |
+| hv_vds_analog_max_v (V) | 9.513 | 9.512 | 9.011 | 9.009 | 10.016 | 9.011 | 10.016 | 9.009 |
+| fwd_analog_max_v (V) | 0.195 | 0.202 | 0.222 | 0.163 | 0.167 | 0.221 | 0.171 | 0.168 |
 
-exit_low is missed in every way 10 run: T_G's falling gate kicks TL to -0.37 to -0.41 V for about 0.2 ns at the start of phase 1 (see "TL below -0.3 V at the start of phase 1"). The exit itself dips E_R to -0.18 to -0.23 V for about 0.2 ns. The fresh-clone `make pulse` of the same branch (pulse_rc, tt, commit 6f10deb) gave -0.224 V on E1 at its exit (220.52 us) and -0.398 V on TL at the start of its phase 1 (10.50 us), so the short pulse shows both events as a whole pulse does. At ff_hot exit_lv is missed by XREF of stim_comp (2.136 V held), the node that misses channel_lv as the bias turns on in phase 1; elsewhere the comparator's input pair holds the largest voltage. POL 1 at ss_hot was not run.
+exit_low is missed in every way 10 run: T_G's falling gate kicks TL to -0.37 to -0.41 V for about 0.2 ns at the start of phase 1 (see "TL below -0.3 V at the start of phase 1"). The exit itself dips E_R to -0.18 to -0.23 V for about 0.2 ns. The fresh-clone `make pulse` of the same branch (pulse_rc, tt, commit 6f10deb) gave -0.224 V on E1 at its exit (220.52 us) and -0.398 V on TL at the start of its phase 1 (10.50 us), so the short pulse shows both events as a whole pulse does. At ff_hot exit_lv is missed by XREF of stim_comp (2.136 V held), the node that misses channel_lv as the bias turns on in phase 1; elsewhere the comparator's input pair holds the largest voltage.
 
 Run with a largest step of 1 ns (`--at maxstep=1e-9`, tt, POL 0), way 10 gave e_low_v -0.410 V, E_R -0.221 V at the exit, charge_v -0.0148 V and fwd_analog_max_v 0.196 V, within 3 mV of the 50 ns run.
 
