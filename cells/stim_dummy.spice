@@ -29,6 +29,10 @@ XSWT_G TL GATE_G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 p
 
 * gate drivers, 0 to VHL
 XSHIFT_D T_D GATE_D MID_D VHL LVDD GND stim_lowside_driver
-XSHIFT_G T_G GATE_G MID_G VHL LVDD GND stim_lowside_driver
+XSHIFT_G T_G GATE_G_DRIVE MID_G VHL LVDD GND stim_lowside_driver
+
+* Slow T_G's gate through 100 kOhm. Opened in 0.5 ns at the start of phase 1, T_G put its overlap and channel
+* charge onto TL and PLATE, which only their parasitic capacitance holds, and kicked TL to -0.41 V.
+XRGATE_G GATE_G_DRIVE GATE_G GND sky130_fd_pr__res_high_po w=0.35 l=105
 
 .ends

@@ -1,12 +1,5 @@
 # Functional models of the kit cells
 yosys read_liberty -ignore_miss_func $::env(TYPICAL_LIB)
-
-# The Liberty gives the integrated clock gate no function. Model it as the RTL's clock gate, a latch open while
-# CLK is low and an AND gate, which is how the cell's Liberty timing describes it.
-yosys delete sky130_fd_sc_hd__dlclkp_1
-yosys read_verilog -sv $::env(CLOCK_GATE)
-yosys rename stim_clock_gate sky130_fd_sc_hd__dlclkp_1
-yosys proc sky130_fd_sc_hd__dlclkp_1
 yosys setattr -set cell_pin 1 sky130_fd_sc_hd__*/x:*
 
 yosys read_verilog $::env(GOLD)

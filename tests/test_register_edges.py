@@ -279,3 +279,12 @@ def test_latch_set_within_one_largest_step_before_its_gate_is_explained():
 def test_latch_set_two_largest_steps_before_its_gate_is_caught():
     moved, total = latch_set_before_its_gate(45e-9)
     assert total == 1 and len(moved) == 1
+
+
+def test_settling_from_the_operating_point_is_explained_only_at_the_start():
+    found = [register("x1", "sky130_fd_sc_hd__dfrtp_1", FLOP)]
+    for moved_at, expected in ((2e-9, 0), (25e-9, 1)):
+        output = [(0, 0.0), (moved_at, 0.0), (moved_at + 0.5e-9, VDD), (1, VDD)]
+        names, data = waves({"clk": LOW, "q": output, "lvdd": STEADY, "reset_b": STEADY})
+        moved, total = register_edges.unexplained(names, data, found)
+        assert total == 1 and len(moved) == expected

@@ -195,6 +195,9 @@ def unexplained(names, data, found):
             last = min(int(np.searchsorted(time, stop, "right")) - 1, len(time) - 1)
             if np.any(window(time, supply, begin, end) < POWER_UP * full):
                 continue
+            if time[start] < time[0] + WINDOW:
+                # every register settles from the operating point in the run's first 10 ns
+                continue
             if any(np.any(window(time, waves[pin] - half, begin, last) < 0) for pin in asynchronous):
                 continue
             if kind == "open":

@@ -31,6 +31,7 @@ While the dummy follows E1 up, TL rises to about 8.6 V and T_D, gate at VHL, pas
 | XSWT_D | nfet_g5v0d10v5, W 10 um, L 0.5 um | 196 Ohm at tt and 232 Ohm at ss_hot with the gate at 4.0 V and the source at 0.15 V: 17 mV at code 1 |
 | XSWT_G | nfet_g5v0d10v5, W 10 um, L 0.5 um | holds TL within about 0.1 V of ground while the charged capacitor discharges through the resistor |
 | XSHIFT_D, XSHIFT_G | stim_lowside_driver | the existing 0-to-VHL driver; sized for a 120 um gate, so fast on a 10 um one |
+| XRGATE_G | res_high_po, w 0.35 um, l 105 um, about 100 kOhm | slows T_G's gate to a few nanoseconds, so its charge no longer kicks TL below -0.3 V as a pulse opens it (failures/stim_dummy-tl-phase1-kick.md) |
 
 ## Results
 

@@ -13,5 +13,9 @@ channel charge and the gate-drain overlap of the 10 um switch go onto TL and PLA
 about 2 ns. The same spike was noted at ss_hot in the dummy's own bench (tl_min_v), where only the held value was
 judged.
 
-Fix: none yet. A slower fall on T_G's gate, or a half-size dummy switch on TL driven the other way, would cancel the
-charge; the start of a pulse does not need T_G open within a nanosecond. Until then exit_low is missed at way 10.
+Fix: T_G's gate is driven through 100 kOhm of res_high_po (w 0.35 um, l 105 um), which spreads the fall over a few
+nanoseconds, so the 20 kOhm to E1 carries the injected charge away as it comes. Way 10 then gives e_low_v -0.208 V
+(POL 0) and -0.211 V (POL 1) at tt, set by E_R at the exit and no longer by TL (`signoff sim signoff/stim.toml exits
+--corner tt --at way=10 --at pol=P`, working tree, logic event-driven). T_G closes a few nanoseconds later too, which
+no sequence needs faster: the test closes it with SWG1 after 16 counts, and a pulse's rest grounds TL long before E1
+falls.
