@@ -6,7 +6,7 @@ LIBERTY  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 CORES    ?= $(shell nproc)
 BUILD    := build
-RTL      := rtl/stim_clock_gate.sv rtl/stim_ctrl.sv rtl/stim_test.sv rtl/stim_logic.sv
+RTL      := rtl/stim_ctrl.sv rtl/stim_test.sv rtl/stim_logic.sv
 PULSE_MINUTES := 15 to 25
 export TMPDIR := /tmp
 
@@ -37,13 +37,9 @@ $(BUILD)/layout/stim_core.spice: $(BUILD)/layout/stim_core.gds layout/extract.tc
 # LOGIC
 logic: $(BUILD)/logic/stim_logic.spice $(BUILD)/logic/stim_logic_pulse.spice cosim
 
-# The RTL's clock gate becomes the kit's integrated clock gate, which static timing checks as one: a latch and a
-# gate from the kit would pass the same edges but leave the latch's time borrowing as the worst slack.
-CLOCK_GATES := chtype -map stim_clock_gate sky130_fd_sc_hd__dlclkp_1; hierarchy -top
-
 $(BUILD)/logic/stim_logic.json: $(RTL)
 	mkdir -p $(BUILD)/logic
-	yosys -q -l $(BUILD)/logic/synth.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $(RTL); $(CLOCK_GATES) stim_logic; synth -top stim_logic -flatten; \
+	yosys -q -l $(BUILD)/logic/synth.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $(RTL); synth -top stim_logic -flatten; \
 	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *clkinv*; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
@@ -66,7 +62,7 @@ $(BUILD)/logic/stim_logic.spice: $(BUILD)/logic/stim_logic.json tools/gate_netli
 $(BUILD)/logic/stim_logic_pulse.json: $(RTL) benches/stim_logic_pulse.sv
 	mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/synth_pulse.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $(RTL) benches/stim_logic_pulse.sv; \
-	  $(CLOCK_GATES) stim_logic_pulse; synth -top stim_logic_pulse -flatten; \
+	  synth -top stim_logic_pulse -flatten; \
 	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *clkinv*; \
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
@@ -77,7 +73,7 @@ $(BUILD)/logic/stim_logic_pulse.json: $(RTL) benches/stim_logic_pulse.sv
 $(BUILD)/logic/stim_logic_pulse.spice: $(BUILD)/logic/stim_logic_pulse.json $(BUILD)/logic/stim_logic.json tools/gate_netlist.py \
   flow/pulse_equivalence.tcl benches/stim_logic_pulse.sv signoff/stim.toml
 	yosys -q -p "read_json $(BUILD)/logic/stim_logic.json; write_verilog -noattr $(BUILD)/logic/stim_logic.v"
-	GOLD=$(BUILD)/logic/stim_logic.v GATE=$(BUILD)/logic/stim_logic_pulse.v TIES=benches/stim_logic_pulse.sv CLOCK_GATE=rtl/stim_clock_gate.sv \
+	GOLD=$(BUILD)/logic/stim_logic.v GATE=$(BUILD)/logic/stim_logic_pulse.v TIES=benches/stim_logic_pulse.sv \
 	  TYPICAL_LIB=$(LIBERTY) STATUS=$(BUILD)/logic/pulse_equivalence.txt \
 	  yosys -q -l $(BUILD)/logic/pulse_equivalence.log -c flow/pulse_equivalence.tcl > /dev/null
 	grep -q "Found [1-9][0-9]* \$$equiv cells" $(BUILD)/logic/pulse_equivalence.txt

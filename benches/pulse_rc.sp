@@ -54,12 +54,14 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 
 * Gear integration: the trapezoidal method steps across the handover onto a false path and rings after the pulse.
 * The default truncation tolerance matches forced 1 ns steps at the handover (doc/failures); trtol=1 costs 2.5 times
-* the iterations. Steps of up to 200 ns with gmin at its default let latches of the extracted kit cells flip with no
-* clock at ff_hot, so the step is held to 100 ns and gmin raised to 100 pS (about 0.5 uA over the whole channel).
-* At the default reltol a 1.4 ns step across the comparator's edge left the handover register unset at tt (the
-* model's transistor pulse, doc/failures), so reltol is held to 1e-4.
-.option method=gear gmin=1e-10 reltol=1e-4
-.tran 50n {tend} 0 100n
+* the iterations. gmin is raised to 100 pS (about 0.5 uA over the whole channel) against latches of the extracted
+* kit cells flipping on long steps.
+* Hold the step to 20 ns. ngspice retries a rejected step from the iterate that failed, and trial steps of 100 ns
+* near the comparator's trip swung CMP high and left the handover latch set with no edge at ss_cold and tt
+* (failures/register-flips-rejected-step.md). KLU and the default reltol give the same figures at a third of the cost
+* of reltol 1e-4 (doc/order.md).
+.option method=gear gmin=1e-10 klu
+.tran 20n {tend} 0 20n
 
 .control
 set filetype=binary

@@ -68,7 +68,6 @@ done
 # EQUIVALENCE
 status=$work/equivalence_status.txt
 TYPICAL_LIB=$lib/sky130_fd_sc_hd__tt_025C_1v80.lib GOLD=$work/stim_logic.v GATE=$results/6_final.v STATUS=$status \
-    CLOCK_GATE=$root/rtl/stim_clock_gate.sv \
     timeout 900 yosys -q -l "$work/equivalence.log" -c "$root/flow/equivalence.tcl" > /dev/null 2>&1 \
     || fail "the equivalence check did not finish, see build/flow/equivalence.log"
 counts=$(sed -n 's/^ *Of those cells \([0-9]*\) are proven and \([0-9]*\) are unproven\.$/\1 \2/p' "$status")

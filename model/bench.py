@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import characterise as chz  # noqa: E402
 
 ROOT = chz.ROOT
-RTL = ["rtl/stim_clock_gate.sv", "rtl/stim_ctrl.sv", "rtl/stim_test.sv", "rtl/stim_logic.sv"]
+RTL = ["rtl/stim_ctrl.sv", "rtl/stim_test.sv", "rtl/stim_logic.sv"]
 CHANNEL = ["cells/stim_channel.spice"]
 # The pulse runs drive TEST, TCLK and SCAN_EN low and simulate the logic synthesised with them tied low, which the
 # Makefile proves equal to the whole netlist; the production test simulates the whole netlist. Both run in Icarus

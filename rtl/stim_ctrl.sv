@@ -36,34 +36,18 @@ module stim_ctrl (
     logic [1:0] next_phase;
     logic       pol;
     logic [3:0] code;
-    logic       next_aborted;
 
-    assign legal        = (STATE == seen) || (STATE == seen + 2'd1);
-    assign next_phase   = (legal && !aborted) ? STATE : REST;
-    assign next_aborted = (aborted || !legal) && STATE != REST;
+    assign legal      = (STATE == seen) || (STATE == seen + 2'd1);
+    assign next_phase = (legal && !aborted) ? STATE : REST;
 
-    // CLOCK GATES
-    // The registers take an edge only when one of them is to change, so that 15 registers do not toggle at
-    // 1 MHz through a 100 us phase. The sampling registers keep the falling edge of CLK through its inverse,
-    // because the kit's clock gates pass rising edges only.
-    logic clock_n, sample_enable, sample_clock, load_enable, load_clock, close_enable, close_clock;
-
-    assign clock_n = !CLK;
-
-    stim_clock_gate sample_gate (.CLK(clock_n), .GATE(sample_enable), .GCLK(sample_clock));
-    stim_clock_gate load_gate   (.CLK(clock_n), .GATE(load_enable),   .GCLK(load_clock));
-    stim_clock_gate close_gate  (.CLK(CLK),     .GATE(close_enable),  .GCLK(close_clock));
-
-    assign sample_enable = STATE != seen || next_phase != phase || next_aborted != aborted;
-
-    always_ff @(posedge sample_clock or negedge RST_N)
+    always_ff @(negedge CLK or negedge RST_N)
         if (!RST_N) begin
             seen    <= REST;
             phase   <= REST;
             aborted <= 1'b0;
         end else begin
             seen    <= STATE;
-            aborted <= next_aborted;
+            aborted <= (aborted || !legal) && STATE != REST;
             phase   <= next_phase;
         end
 
@@ -74,13 +58,11 @@ module stim_ctrl (
 
     assign released = (!RST_N && !ON0 && !ON1 && !GON0 && !GON1) || TEST_ACTIVE;
 
-    assign load_enable = RST_N && phase == REST && next_phase == PHASE1;
-
-    always_ff @(posedge load_clock or posedge released)
+    always_ff @(negedge CLK or posedge released)
         if (released) begin
             pol  <= 1'b0;
             code <= 4'b0000;
-        end else begin
+        end else if (RST_N && phase == REST && next_phase == PHASE1) begin
             pol  <= POL;
             code <= CODE;
         end
@@ -99,14 +81,10 @@ module stim_ctrl (
     // Opening follows the falling edge at once; closing waits for the next rising edge. SWD_A and the
     // ground switches are the exceptions below.
     logic [4:0] closed;
-    logic [4:0] wanted;
 
-    assign wanted       = {want_h_return, want_d_active, want_d_return, want_dac, want_bias};
-    assign close_enable = closed != wanted;
-
-    always_ff @(posedge close_clock or negedge RST_N)
+    always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) closed <= '0;
-        else        closed <= wanted;
+        else        closed <= {want_h_return, want_d_active, want_d_return, want_dac, want_bias};
 
     // HANDOVER
     logic armed, fired, fire_set, fire_clear;

@@ -4,7 +4,7 @@ set -u
 bench_dir=benches/logic
 work=${SIGNOFF_DIR:-build/logic_bench}
 jobs=${LOGIC_JOBS:-2}
-rtl="rtl/stim_clock_gate.sv rtl/stim_ctrl.sv rtl/stim_test.sv rtl/stim_logic.sv"
+rtl="rtl/stim_ctrl.sv rtl/stim_test.sv rtl/stim_logic.sv"
 model=model/stim_channel_model.sv
 
 # model time step in ns, for every case

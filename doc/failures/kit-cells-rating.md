@@ -21,3 +21,25 @@ The worst nodes are the source of a PMOS inside a flip-flop (sky130_fd_sc_hd__df
 node of a two-input gate, a few hundred mV beyond LVDD or below ground for about a microsecond after an edge.
 Both rows stay missed. Attempts 2 and 3 (other cells for the registers and gates, for instance flip-flops
 without a reset stack, and the stack nodes' own charge) are still to be made.
+
+## Attempt 2: the pulse registers behind clock gates
+
+The worst nodes sit in registers and gates that switch on the 1 MHz edges, so we put the pulse registers behind the
+kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1), each group clocked only when one of its registers was to
+change, with the handover as a level-sensitive latch (dlxtn_1). The netlist of the pulse benches had 82 cells: 14
+dfrtp_1, 3 dlclkp_1, 1 dlxtn_1 and combinational cells chosen by abc.
+
+| pulse_rc, attempt 2 (working tree on f351810, largest step 20 ns, gear, gmin 1e-10, KLU, extracted core, kit cells extracted) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| lv_max_v (V) | 2.307 | 2.213 | 2.110 | 4.305 |
+| fwd_max_v (V) | 0.538 | 0.608 | 0.505 | 0.401 |
+| worst lv node | nor3_1 stack (ds) | nor3_1 stack (ds) | nor3_1 stack (ds) | dfrtp_1 slave stack node (gs of X16) |
+| worst fwd node | nor3_1 stack (sb) | nor3_1 stack (sb) | nor3_1 stack (sb) | nor3_1 stack (sb) |
+
+Both rows stay missed. Gating made the flip-flops worse: a register that is not clocked for 100 us leaves the node
+between the two p-devices of its slave's feedback (a_1270_413 of dfrtp_1) floating, and at ff_hot it drifted to
+-2.35 V, 4.3 V below the gate of X16. At the 1 MHz clock the same node is refreshed every cycle. The gated
+registers also moved without a visible edge of their gated clock at ff_hot: at the rising CLK edge after the pulse,
+three registers took their data in one step of 0.34 ns in which the clock gate's output never left ground, because a
+rejected trial step had clocked them and their enable fell before the gate's latch closed
+(failures/register-flips-rejected-step.md). We took the clock gates out again and kept the handover latch.
