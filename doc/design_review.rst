@@ -406,3 +406,80 @@ Findings 33, 38 and 40 also bear on the design as built.
        with its default electrode on the pads; it counted 37 at tt instead of 44, shorter, where the reader
        expected longer (failures/testmode-count.md).
      - testmode at every corner, with +no_electrode in the model
+
+
+Review of the sign-off's cost and trust
+----------------------------------------
+
+A fourth reading of the plan and of the check as built found the sign-off too slow for CI, registers of the logic
+that move without their edge, the open faults below, and gaps in the exit rows and in the main command. Findings 43
+to 45 are the next step's; the rest are covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 41
+     - The whole check cost about 10 CPU-hours, and the last landing's CI took 6,988 s of its 7,200 s. Three
+       quarters of the MOSFETs and five sixths of the time points of a channel run were the logic's kit cells.
+     - the next landing can pass the limit
+     - The benches whose rows judge only the channel's own devices (exits, pulse_r, the model's and the
+       production test's transistor runs) run the logic event-driven in Icarus between kit cells that receive
+       and drive its pins (cosim.md). pulse_rc, the reference run, keeps the kit cells, on KLU at the default
+       reltol with steps of at most 20 ns. The smaller benches are in cost.md.
+     - .ci/run prints its wall time, the CPU time of make test and the longest simulation; the README states
+       them from the run it names
+   * - 42
+     - A register of the logic changed state with no edge of its clock: in pulse_rc at ss_cold the handover
+       set with CMP below 0.2 mV, so the comparator never fired and fire had no value.
+     - any transistor figure can carry a simulator artifact
+     - Cause: ngspice retries a rejected step from the iterate that failed, and a trial step across the
+       comparator's trip swung CMP high in its iterates (failures/register-flips-rejected-step.md). Steps of at
+       most 20 ns keep the trip inside short steps; the handover is a level-sensitive latch.
+     - Rows register_moves, register_misses (pulse_rc) and idle_register_moves at every corner
+       (tools/register_edges.py, tests/test_register_edges.py); make order (order.md)
+   * - 43
+     - The DAC overshoots at the start of phase 2, and 2 kOhm + 33 nF hands over 133 ns into the phase.
+     - breaks electrode invariance
+     - Open: not in this step.
+     - signoff/pending, phase2_dac_overshoot
+   * - 44
+     - A reset during SWH_R's turn-on closes SWG_R into a conducting SWH_R.
+     - shoot-through on an ordinary reset
+     - Open: not in this step.
+     - signoff/pending, highside_off_sense
+   * - 45
+     - At ff_hot the comparator's reference node and DX put more than 1.98 V across its 1.8 V devices.
+     - misses channel_lv and exit_lv
+     - Open: not in this step.
+     - signoff/pending, channel_lv and exit_lv
+   * - 46
+     - The exit rows missed the exit at the end of a balanced pulse, and TL, which a pulse kicked to -0.40 V at the
+       start of phase 1.
+     - hid the worst exit from the exit rows
+     - Way 10, a balanced pulse from a discharged electrode, POL 0 and 1, and TL among the judged terminals
+       (exits.md). The kick on TL came from T_G's gate charge; T_G's gate now falls through 100 kOhm
+       (failures/stim_dummy-tl-phase1-kick.md).
+     - exit_low and exit_high at every corner, way 10
+   * - 47
+     - lv_rating and junction had one recorded attempt of three.
+     - blocks the out_of_reach decision
+     - Attempt 2 (clock gates) and attempt 3 (two-input gates only), with their figures at every corner
+       (failures/kit-cells-rating.md).
+     - pulse_rc at every corner
+   * - 48
+     - Decks and cells named the kit by an absolute path.
+     - broke make pulse with the kit elsewhere
+     - Every deck reads $PDK_ROOT, and the kit's junction model comes in through the configuration.
+     - make pulse in a fresh clone with PDK_ROOT at a link to the kit and an empty HOME (2,498 s, exit 0)
+   * - 49
+     - make pulse in a fresh clone stopped after 8 s, with no extraction of the core, and make layout failed with
+       PDK_ROOT unset.
+     - broke the main command
+     - The pulse and resets targets depend on the logic and the layout, and the Makefile exports PDK_ROOT.
+     - the same fresh-clone make pulse

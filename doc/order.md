@@ -25,7 +25,7 @@ and the reversed copy to the committed copy's, and the target fails on any row o
 | fire (fire_v) | 5 mV |
 | recover (recover_us) | 0.05 us |
 | overhead (overhead_ua) | 0.5 uA |
-| rest_grounded, register_moves | none |
+| rest_grounded, register_moves, register_misses | none |
 | channel_lv, channel_hv_vgs, channel_hv_vds, channel_junction, hv_vgs, hv_vds | 20 mV |
 | lv_rating, junction (kit cells' floating nodes) | 50 mV |
 
