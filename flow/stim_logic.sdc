@@ -2,16 +2,11 @@
 create_clock -name CLK -period 1000 [get_ports CLK]
 create_clock -name TCLK -period 50 [get_ports TCLK]
 
-# Create the handover clock on the enable of the handover latch, which the comparator opens at most once a
-# pulse.
-set fire_driver [get_pins -of_objects [get_nets pulse.fired] -filter "direction == output"]
-if { [llength $fire_driver] != 1 } {
-    error "no single driver of pulse.fired"
-}
-set fire_latch [get_cells -of_objects $fire_driver]
-set fire_gate [get_pins -of_objects $fire_latch -filter "direction == input && name =~ GATE*"]
+# Create the handover clock on the gate output fire_set = CMP && armed: the comparator's event clocks the
+# handover register, at most once a pulse.
+set fire_gate [get_pins -of_objects [get_nets pulse.fire_set] -filter "direction == output"]
 if { [llength $fire_gate] != 1 } {
-    error "the driver of pulse.fired is not a latch with one enable"
+    error "no single driver of pulse.fire_set"
 }
 create_clock -name FIRE -period 1000 $fire_gate
 
@@ -34,7 +29,7 @@ set_input_delay -clock TCLK -max 10 [get_ports {TEST SCAN_EN}]
 set_input_delay -clock TCLK -min 0 [get_ports {TEST SCAN_EN}]
 
 # Time no path from the comparator and the gate senses: they have no clock. The test sequencer synchronises
-# them, and their other paths are asynchronous by design (the handover latch, its clear, the polarity
+# them, and their other paths are asynchronous by design (the handover clock, its clear, the polarity
 # register's clear, the drives).
 set_false_path -from [get_ports {CMP ON0 ON1 GON0 GON1}]
 

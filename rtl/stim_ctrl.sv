@@ -98,11 +98,11 @@ module stim_ctrl (
     assign fire_set   = CMP && armed;
     assign fire_clear = !armed && !on_active;
 
-    // The comparator sets the handover latch through fire_set, so the handover waits for no edge of CLK. The
-    // latch takes a level, not an edge, so a comparator already high when PHASE2 arms it sets it too.
-    always_latch
-        if (fire_clear)    fired <= 1'b0;
-        else if (fire_set) fired <= 1'b1;
+    // The comparator clocks the handover register, so the handover waits for no edge of CLK. A comparator
+    // already high when PHASE2 arms it gives the edge through fire_set.
+    always_ff @(posedge fire_set or posedge fire_clear)
+        if (fire_clear) fired <= 1'b0;
+        else            fired <= 1'b1;
 
     // SWITCH DRIVES
     logic h_active, h_return, d_active, d_return, g_active, g_return, dac_on, bias_on;
