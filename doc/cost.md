@@ -16,3 +16,9 @@ Stated before the runs after a change: a changed bench keeps its figures, at tt 
 | fire | fire_v, dx_fire_v, e1_start_v | 1 mV |
 | dnl | dnl_lsb, inl_lsb | 0.001 LSB |
 | dnl | lsb_ua, full_scale_ma | 0.1% |
+| startup_dac | settle_en_us, cascode_en_us, settle_ramp_us, cascode_ramp_us | 0.01 us |
+| startup_dac | i_en_ua, i_ramp_ua, cascode_en_v, cascode_ramp_v | 0.1% |
+| startup_dac | ramp_match_pct | 0.01 points |
+| startup_highside | leak_ua | 0.002 uA |
+| startup_highside | on_max_v, gate_min_v | 1 mV |
+| startup_highside | hv_vgs_analog_max_v, fwd_analog_max_v and the other monitor figures | 20 mV |
