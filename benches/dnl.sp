@@ -3,7 +3,7 @@ DAC path into 1 kOhm: one operating point per code
 .include ../cells/stim_core.spice
 .include ../cells/stim_highside.spice
 .include ../cells/stim_comp.spice
-.param vdd=1.8 hvdd=9.5 code=15
+.param vdd=1.8 hvdd=9.5
 
 * supplies
 VLVDD lvdd 0 {vdd}
@@ -21,10 +21,15 @@ VIREF mirror_out iref 0
 * static pins through kit buffers: phase 1 with E0 active
 VHIGH high 0 {vdd}
 VLOW low 0 0
-VB0 b0_pin 0 {vdd*(code-2*floor(code/2))}
-VB1 b1_pin 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VB2 b2_pin 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VB3 b3_pin 0 {vdd*floor(code/8)}
+* code bits as 0 or 1, set by the control loop
+VBIT0 bit0 0 1
+VBIT1 bit1 0 1
+VBIT2 bit2 0 1
+VBIT3 bit3 0 1
+EB0 b0_pin 0 bit0 0 {vdd}
+EB1 b1_pin 0 bit1 0 {vdd}
+EB2 b2_pin 0 bit2 0 {vdd}
+EB3 b3_pin 0 bit3 0 {vdd}
 XBUFB0 b0_pin 0 0 lvdd lvdd b0 sky130_fd_sc_hd__buf_2
 XBUFB1 b1_pin 0 0 lvdd lvdd b1 sky130_fd_sc_hd__buf_2
 XBUFB2 b2_pin 0 0 lvdd lvdd b2 sky130_fd_sc_hd__buf_2
@@ -48,10 +53,17 @@ XCOMP dx ibc en cmp lvdd 0 stim_comp
 
 .control
 let current = vector(16)
+* Set the code with alter, not alterparam: each reset expands the netlist again, half the run's time.
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
+  let bit0 = k - 2*floor(k/2)
+  let bit1 = floor(k/2) - 2*floor(k/4)
+  let bit2 = floor(k/4) - 2*floor(k/8)
+  let bit3 = floor(k/8)
+  alter vbit0 dc = $&bit0
+  alter vbit1 dc = $&bit1
+  alter vbit2 dc = $&bit2
+  alter vbit3 dc = $&bit3
   op
   let current[k] = i(vsense)
   let k = k + 1

@@ -60,9 +60,11 @@ CWIBC ibc 0 10f
 CWE0 e0 0 250f
 CWE1 e1 0 250f
 
+.option klu
+
 .control
 save v(e1) v(dx) v(cmp) v(lvdd)
-tran 20n 14u
+tran 100n 14u
 let half = v(lvdd)[0] / 2
 set half = $&half
 meas tran fire_v find v(e1) when v(cmp)=$half rise=1

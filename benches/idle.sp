@@ -40,7 +40,8 @@ CELEC middle e1 33n
 
 XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 code3 test tclk scan_en scan_out stim_channel
 
-.tran 100n 300u
+* Steps of up to 10 us: the channel is static after the ramp and the reset, whose corners are breakpoints.
+.tran 100n 300u 0 10u
 
 * Save every node voltage for tools/register_edges.py: the registers' nets take new names at each synthesis.
 * Measure here, not with .meas lines: with those and a control section, batch ngspice runs the analysis twice.

@@ -44,7 +44,7 @@ XR lvr enr startup_case
 
 .control
 save i(v.xe.vsense) i(v.xr.vsense) v(xe.xd.cas) v(xr.xd.cas)
-tran 5n 16u
+tran 20n 16u
 let ie = i(v.xe.vsense)
 let ir = i(v.xr.vsense)
 let ce = v(xe.xd.cas)

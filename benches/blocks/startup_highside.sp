@@ -32,7 +32,7 @@ CL0 on0 0 20f
 CL1 on1 0 20f
 
 .control
-tran 10n 40u 0 10n
+tran 10n 40u 0 50n
 write startup_highside.raw
 
 * both switches off: gates against HVDD once it is above 3 V, current into the loads, ON once LVDD is up
