@@ -149,6 +149,8 @@ fwd_analog_max_v at ff_hot order 0 falls by 11 mV, within the 20 mV we allowed: 
 | exits | largest step 200 ns in place of 50 ns | 21.4 s and 13.3 s; e_high_v way 1 +3.0 mV. The steps follow the clock edges and the logic's events, not the largest step |
 | exits | `bypass=1` | 17.3 s and 9.9 s, but e_high_v of way 1 moved by 17 mV (0.6775 to 0.6602 V), beyond the 10 mV we allowed |
 | exits | `maxord=2` | the same figures, 21.8 s and 12.9 s |
+| exits | `method=trap` in place of Gear | 11.9 s and 7.3 s, but e_high_v of way 1 fell by 128 mV (0.6775 to 0.5489 V) and hv_vgs_analog_max_v by 126 mV |
+| exits | `.tran` step 50 ns in place of 10 ns | the same time points and figures, bit for bit; the 15.5 s and 9.8 s it took show this load's spread |
 | idle | `.option klu` with 10 us steps | 74.5 s against 90.8 s, i_na 7.0814 nA (+0.06%), no unexplained move. Not adopted: KLU at the default reltol upset kit-cell registers in pulse_rc (failure note "Registers upset in pulse_rc with KLU at the default reltol"), idle_register_moves is judged at every corner, and the saving is 16 s a run |
 | idle | 2 us steps | 133.3 s, i_na 7.0758 nA |
 | dnl | `.option klu` | 6.6 to 7.0 s against 5.3 to 7.0 s, figures the same |
