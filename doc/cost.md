@@ -27,7 +27,7 @@ Stated before the runs after a change: a changed bench keeps its figures, at tt 
 
 Every run is `signoff sim` (signoff 1.6c, ngspice 45) on the netlists that the configuration lists: the core extracted, the logic's kit cells extracted from the kit's layout (idle), the logic event-driven in Icarus (exits), and stim_highside, stim_comp, stim_dummy and the leaf blocks of fire and startup_* as schematics. The machine's 8 cores were shared with three other workers (load 6 to 9), at most two of our runs at once. Before: commit 705fb35, at tt in this worktree before any change, at ff_hot in a clean export of the same commit sharing its build/ folder. After: the working tree that became the commit adding the cost table below. Sampled benches ran with `--samples 2`, because signoff takes no single sample.
 
-CPU time is GNU time's user time. `signoff sim` around one bench also counts signoff's own work, about 35 to 45 s for a bench that holds the extracted core (core: 35.3 s in all, of which 1.2 s ngspice) and about 3 s for the block benches, which we did not trace further and do not count as the bench's. "A run" is therefore the ngspice process of the deck that signoff wrote, run again in a copy of its folder with signoff's start-up file, plus the bench's post script, the median of three runs for the block benches. Under this load the same run varied by up to 40% (fire 2.0 to 3.6 s, dnl 9.7 to 16.4 s), so a saving below about a third is not resolved.
+CPU time is GNU time's user time. `signoff sim` around one bench also counts signoff's own work, about 35 to 45 s for a bench that holds the extracted core (core: 35.3 s in all, of which 1.2 s ngspice) and about 3 s for the block benches, which we did not trace further and do not count as the bench's. "A run" is therefore the ngspice process of the deck that signoff wrote, run again in a copy of its folder with signoff's start-up file, plus the bench's post script, the median of three runs for the block benches. Under this load the same run varied by up to 70% (fire 2.0 to 3.6 s, dnl 9.7 to 16.4 s), so we count a saving only where every run after took less than every run before.
 
 ## Cost
 
@@ -48,7 +48,7 @@ Where the per-run figures come from:
 
 | Bench | Before | After |
 |---|---|---|
-| idle | ngspice 363.9 s (3,087 accepted points, 8,226 iterations), register_edges 1.1 s | ngspice 90.8 s (168 points, 2,316 iterations), register_edges 0.9 s |
+| idle | ngspice 363.9 s (3,087 accepted points, 8,226 iterations), register_edges 1.1 s | ngspice 90.8 s (168 points, 2,316 iterations) on a copy of the deck before with the new `.tran` line, register_edges 0.9 s |
 | exits | way 1 POL 0: ngspice 18.7 and 19.1 s, monitor 1.2 s; way 2 POL 1: 12.6 and 14.7 s, monitor 1.0 s; mean of the two cases | the same deck |
 | fire | sample 1: 3.31, 2.03, 2.31 s | 1.01, 0.99, 1.05 s |
 | dnl | sample 1: 9.67, 11.25, 10.19 s | 6.99, 5.47, 5.26 s |
@@ -61,7 +61,7 @@ The `signoff sim` commands themselves, user time in s:
 | Command | tt before | tt after | ff_hot before | ff_hot after |
 |---|---|---|---|---|
 | idle | 526.3 | 198.2 | 451.1 | 139.7 |
-| exits, one case | 61.6 (way 1, POL 0), 57.4 (way 2, POL 1) | | 95.7 for ways 1 and 2, POL 0 and 1 | |
+| exits | 61.6 for way 1 POL 0, 57.4 for way 2 POL 1 | | 95.7 for ways 1 and 2 at POL 0 and 1 together | |
 | fire, 2 samples | 7.95 | 5.17 | 8.32 | 5.61 |
 | dnl, 2 samples | 68.4 | 47.3 | 74.8 | 47.5 |
 | startup_dac | 11.3 | 5.19 | 11.98 | 4.39 |
@@ -72,7 +72,7 @@ The `signoff sim` commands themselves, user time in s:
 
 ### idle: steps of up to 10 us
 
-`.tran 100n 300u` took the largest step at 100 ns, so the 250 us at rest after the reset cost 2,500 steps of the whole logic in kit cells. The channel is static then (clock stopped, supplies and reset settled), and the sources' corners are breakpoints, so the deck now allows steps of up to 10 us. What remains is the supplies' 10 us ramp and the reset, about 110 points of 10 to 20 iterations each.
+`.tran 100n 300u` took the largest step at 100 ns, so the 250 us at rest after the reset cost 2,500 steps of the whole logic in kit cells. The channel is static then (clock stopped, supplies and reset settled), and the sources' corners are breakpoints, so the deck now allows steps of up to 10 us. What remains is mostly the supplies' 10 us ramp: 111 of the 168 points lie in its first 10 us, and the run takes about 10 iterations a point (2,178 over 210 points tried).
 
 | Figure | tt before | tt after | ff_hot before | ff_hot after |
 |---|---|---|---|---|
