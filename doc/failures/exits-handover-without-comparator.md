@@ -18,8 +18,14 @@ With the netlist's Liberty delays in Icarus (build/logic/stim_logic_pulse_cosim.
 
 ## Cause
 
-Not traced. The handover latch (`fired` in rtl/stim_ctrl.sv) is set at the start of phase 2 with CMP low. Its set term is CMP && PHASE2, so either CMP reaches the logic high, or the synthesised latch takes a hazard as PHASE2 arms it. We have not checked which, nor whether pulse_rc, whose logic is extracted kit cells, does the same.
+The synthesised latch raced with itself as PHASE2 armed it. Yosys made the `fired` latch a dlxtn_1 whose data is
+!fire_clear and whose enable opens on fire_clear or fire_set. Arming drops fire_clear, which raises the data and
+closes the enable in the same moment, and the latch took the new data before it closed: the handover set with CMP
+low. The race is in the netlist itself, so the Liberty delays did not remove it either. pulse_rc hands over later in
+phase 2, with the electrode still charged, so its runs did not show it.
 
 ## Fix
 
-None yet. On this logic exit_high, exit_hv_vgs and exit_junction miss in way 1 at tt and ff_hot, the corners we ran.
+The handover is again a flip-flop (dfrtp_1) clocked by fire_set, with fire_clear on its reset: arming releases the
+reset while the clock stays low, so nothing is taken until the comparator fires. A latch for the handover needs its
+clear on a reset pin of its own, which abc does not give from this RTL.
