@@ -440,7 +440,8 @@ to 45 are the next step's; the rest are covered as below.
      - any transistor figure can carry a simulator artifact
      - Cause: ngspice retries a rejected step from the iterate that failed, and a trial step across the
        comparator's trip swung CMP high in its iterates (failures/register-flips-rejected-step.md). Steps of at
-       most 20 ns keep the trip inside short steps; the handover is a level-sensitive latch.
+       most 20 ns keep the trip inside short steps. A level-sensitive handover latch raced with itself as phase 2
+       armed it and was taken out again (failures/exits-handover-without-comparator.md).
      - Rows register_moves, register_misses (pulse_rc) and idle_register_moves at every corner
        (tools/register_edges.py, tests/test_register_edges.py); make order (order.md)
    * - 43

@@ -129,15 +129,18 @@ Kit cells overshoot their rails for 5 to 15 ps on clock edges at ff_hot, so only
 
 ## Register moves
 
-tools/register_edges.py reads the same netlist and raw file and follows the output of every register cell of the logic: the flip-flops, latches and clock gates of sky130_fd_sc_hd, found by name, with their pins taken from the cell's .subckt line. An output is low below 30% and high above 70% of its cell's supply (VPWR less VGND), and a move is a passage from one level to the other. A move is explained by any of these from 10 ns before the output leaves its level until it reaches the other:
+tools/register_edges.py reads the same netlist and raw file and follows the output of every register cell of the logic: the flip-flops, latches and clock gates of sky130_fd_sc_hd, found by name, with their pins taken from the cell's .subckt line. An output is low below 30% and high above 70% of its cell's supply (VPWR less VGND), and a move is a passage from one level to the other. A move is explained by any of these from 10 ns before the output leaves its level until one largest time step of the run after it reaches the other:
 
 | Cause | Seen as |
 |---|---|
-| Active clock edge | CLK rising, or CLK_N falling, through half the supply |
+| Active clock edge | CLK leaving its low level (rising through 30%), or CLK_N leaving its high level (falling through 70%) |
 | Reset or set | RESET_B or SET_B below half the supply |
-| Transparent latch | GATE above, or GATE_N below, half the supply |
-| Clock gate | CLK through half the supply, either way |
+| Transparent latch | GATE above 30%, or GATE_N below 70%, of the supply |
+| Clock gate | CLK leaving either level |
 | Power-up | the cell's supply below 90% of its largest value in the run |
+| Operating point | a move that starts in the run's first 10 ns |
+
+The edge counts from the clock leaving its level, because at ff_hot a flip-flop's output can finish its move within the step in which its clock passes from 30% to 45% of the supply. The step after the move is allowed because ngspice retries a rejected step from the iterate that failed, so a trial step across an edge can set a register up to one step before the accepted solution brings the edge (failures/register-flips-rejected-step.md). A register that moves with no edge at all is counted.
 
 The 10 ns exceed the largest clock-to-output and reset-to-output delay of these cells in the kit's slowest Liberty (6.74 ns for dfrtn_1 at ss, -40 C and 1.60 V, at 5 ns of input transition and 0.29 pF). Every other move is printed with its instance, time, direction, and the clock and reset voltages then, and counted as register_moves.
 
