@@ -43,3 +43,31 @@ registers also moved without a visible edge of their gated clock at ff_hot: at t
 three registers took their data in one step of 0.34 ns in which the clock gate's output never left ground, because a
 rejected trial step had clocked them and their enable fell before the gate's latch closed
 (failures/register-flips-rejected-step.md). We took the clock gates out again and kept the handover latch.
+
+## Attempt 3: two-input gates only
+
+The worst nodes of attempts 1 and 2 were the inner nodes of three-input and exclusive-or gates (nor3_1, xnor2_1).
+We kept the clock gates of attempt 2 and let abc map the logic onto inverters, two-input NAND, NOR, AND and OR gates
+and the registers only (every other cell marked dont_use): 129 cells in the pulse benches' netlist.
+
+| pulse_rc, attempt 3 (working tree on f351810 with the restricted mapping, largest step 20 ns, gear, gmin 1e-10, KLU, extracted core, kit cells extracted) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| lv_max_v (V) | 2.262 | 2.180 | 2.068 | 2.293 |
+| fwd_max_v (V) | 0.466 | 0.561 | 0.452 | 0.318 |
+| worst lv node | nor2_1 p-stack (ds) | nor2_1 p-stack (ds) | nor2_1 p-stack (ds) | dfrtp_1 (X3, ds) |
+| worst fwd node | nor2_1 p-stack (sb) | nor2_1 p-stack (sb) | nor2_1 p-stack (sb) | dfrtp_1 (X3, db) |
+| q_err_pct (%) | 1.071 | 1.572 | 1.374 | 0.631 |
+
+Both rows stay missed at every corner. The worst node moved from the three-input gates to the node between the two
+p-devices of a nor2_1, which floats whenever both inputs are high and is pulled beyond the rails by the gate
+capacitance of the upper device as an input falls. Every static CMOS gate with two devices in series has such a
+node, and every register of the kit has one in its feedback, so no choice of kit cells removes it. The runs with clock
+gates also moved registers at the rising CLK edge after the pulse (3 at tt and at ff_hot, read by
+tools/register_edges.py), as in attempt 2. The design keeps the cells of attempt 1.
+
+## Conclusion
+
+Three attempts leave lv_rating and junction missed inside the kit cells only, by nodes between series devices that
+the kit's layout leaves without a path to a rail while the devices are off. The channel's own devices meet both
+ratings (channel_lv at tt, ss_cold and ss_hot; channel_junction at every corner). We ask for out_of_reach on both
+rows, with these three records.
