@@ -57,3 +57,11 @@ runs; register_moves is tools/register_edges.py as committed with this note, rea
 | ss_cold, latch handover | 100 ns | gear, gmin 1e-10 (sparse) | 1,039 | none | 1 |
 | ss_cold, latch handover | 20 ns | gear, gmin 1e-10, klu | 1,088 | 0.167 | 0 |
 | ss_hot, latch handover | 20 ns | gear, gmin 1e-10, klu | 1,207 | 0.181 | 0 |
+
+## Still open at ff_hot
+
+With the flip-flop handover and steps of at most 20 ns, pulse_rc at ff_hot (working tree of commit 51e3a7e with the
+flip-flop restored) still moves one register on its own: the negative-edge register of the state sampling
+(dfrtn_1) took a 0.5 ns glitch of its D at 220.05 us, as STATE returned to rest, with CLK high for 50 ns already.
+The same register moved at the same time with 100 ns steps, and the runs at reltol 1e-4 of the first step did not
+move it, at more than 25 minutes a run. The row register_moves stands in signoff/pending with this first attempt.
