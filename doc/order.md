@@ -30,3 +30,25 @@ and the reversed copy to the committed copy's, and the target fails on any row o
 | lv_rating, junction (kit cells' floating nodes) | 50 mV |
 
 ## Results
+
+`make order` at commit 850364b (the core extracted, the logic's kit cells extracted, the three copies at once on cores
+shared with other runs) passed: every row of both copies lies within its tolerance.
+
+| Row | committed (KLU) | sparse | reversed | Largest difference |
+|---|---|---|---|---|
+| main_tt, main (%) | 1.0724 | 1.0728 | 1.0728 | 0.0004 |
+| net_charge (%) | 0.00015 | 0.00011 | 0.00013 | 0.00004 |
+| fire (V) | 0.15332 | 0.15327 | 0.15327 | 0.00005 |
+| recover (us) | 0.0821 | 0.0827 | 0.0754 | 0.0067 |
+| overhead (uA) | 33.985 | 33.985 | 33.985 | 0 |
+| rest_grounded (ns), register_moves, register_misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| channel_lv (V) | 1.9270 | 1.9274 | 1.9274 | 0.0004 |
+| channel_junction (V) | 0.1948 | 0.1948 | 0.1948 | 0 |
+| hv_vgs, channel_hv_vgs (V) | 5.1144 | 5.1144 | 5.1144 | 0 |
+| hv_vds, channel_hv_vds (V) | 9.5514 | 9.5513 | 9.5513 | 0.0001 |
+| lv_rating (V) | 2.3064 | 2.3060 | 2.3060 | 0.0004 |
+| junction (V) | 0.5377 | 0.5374 | 0.5374 | 0.0003 |
+
+recover moves most: it is read from the sampled current at the first point within 10% of the setpoint, so it moves by
+about one time step near the handover. ngspice's analysis took 1,000 s with KLU, 999 s with KLU and the reversed
+order, and 1,334 s with the sparse solver (elapsed time, shared cores).
