@@ -15,8 +15,9 @@ RTL = ["rtl/stim_ctrl.sv", "rtl/stim_test.sv", "rtl/stim_logic.sv"]
 CHANNEL = ["cells/stim_channel.spice"]
 # The pulse runs drive TEST, TCLK and SCAN_EN low and simulate the logic synthesised with them tied low, which the
 # Makefile proves equal to the whole netlist; the production test simulates the whole netlist. Both run in Icarus
-# between kit cells (tools/cosim_netlist.py).
-PULSE_LOGIC = "build/logic/stim_logic_pulse_cosim.spice"
+# between kit cells (tools/cosim_netlist.py). The pulse runs the logic in zero time, as the exits do: with the cells'
+# delays it stopped on a time reversal in Icarus at three corners of the CI run.
+PULSE_LOGIC = "build/logic/stim_logic_pulse_zero_cosim.spice"
 TEST_LOGIC = "build/logic/stim_logic_cosim.spice"
 COSIM_PROGRAM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
 
