@@ -30,7 +30,7 @@ Limits are the specification's. The rows channel_*, rest_grounded, exit_*, start
 |---|---|---|---|---|---|---|---|---|
 | main_tt | pulse_rc q_err_pct (%) | 5 | 1.07 |  |  |  | extracted core | met |
 | main | pulse_rc q_err_pct (%) | 5 | 1.07 | 1.52 | 1.36 | 0.618 | extracted core | met |
-| full_scale | pulse_r fs_err_pct (%), HVDD 9.0 V | 5 | 0.249 | 0.753 | 0.555 | 0.157 | extracted core | met |
+| full_scale | pulse_r fs_err_pct (%), HVDD 9.0 V | 5 | 0.249 | 0.753 | 0.555 | 0.157 | extracted core, logic event-driven | met |
 | core_full_scale | core fs_err_pct (%), core alone, HVDD 9.0 V | 5 | 0.24 | 0.75 | 0.55 | 0.16 | extracted core | met |
 | dnl | dnl_lsb (LSB), 30 mismatch samples | 0.5 | 0.0085 to 0.062 |  |  |  | extracted core | met |
 | inl | inl_lsb (LSB), 30 mismatch samples | 0.5 | 0.0078 to 0.033 |  |  |  | extracted core | met |
@@ -46,20 +46,23 @@ Limits are the specification's. The rows channel_*, rest_grounded, exit_*, start
 | fire | fire_v (V) | 0.1 to 0.25 | 0.153 | 0.167 | 0.181 | 0.137 | extracted core | met |
 | recover | recover_us (us) | 1 | 0.087 | 0.104 | 0.106 | 0.275 | extracted core | met |
 | rest_grounded | rest_open_ns (ns) | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| register_moves | pulse_rc register_moves (moves), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
+| register_misses | pulse_rc register_misses (edges), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
+| idle_register_moves | idle register_moves (moves), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
 | idle | i_na (nA) | 100 | 6.99 |  |  |  | extracted core | met |
-| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.748 | 0.682 | 0.785 | 0.850 | model against transistors, extracted core | met |
-| testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core | met |
+| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.748 | 0.682 | 0.785 | 0.850 | model against transistors, extracted core, logic event-driven | met |
+| testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core, logic event-driven | met |
 | logic_bench | logic failures (checks) | 0 | 0 |  |  |  | RTL and model | met |
 | logic_reset | logic reset_unknown (outputs) | 0 | 0 |  |  |  | RTL | met |
 | flow_drc | flow route_violations | 0 | 0 |  |  |  | routed logic | met |
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
-| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 | -0.063 to -0.022 | -0.053 to -0.019 | extracted core | met |
-| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.176 to 0.07 | -0.176 to 0.054 | -0.207 to 0.042 | -0.188 to 0.122 | extracted core | met |
-| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.91 | 1.64 to 1.67 | 1.64 to 1.67 | 2.01 to 2.04 | extracted core | missed, pending |
-| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.07 to 5.14 | 5.23 to 5.31 | 5.11 to 5.14 | 5.10 to 5.17 | extracted core | met |
-| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.57 | 9.01 to 9.05 | 9.01 to 9.04 | 10.0 to 10.1 | extracted core | met |
-| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.222 to 0.230 | 0.143 to 0.167 | 0.169 to 0.273 | extracted core | met |
+| exit_low | exits e_low_v (V), 20 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 | -0.063 to -0.022 | -0.053 to -0.019 | extracted core, logic event-driven | met |
+| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.176 to 0.07 | -0.176 to 0.054 | -0.207 to 0.042 | -0.188 to 0.122 | extracted core, logic event-driven | met |
+| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.91 | 1.64 to 1.67 | 1.64 to 1.67 | 2.01 to 2.04 | extracted core, logic event-driven | missed, pending |
+| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.07 to 5.14 | 5.23 to 5.31 | 5.11 to 5.14 | 5.10 to 5.17 | extracted core, logic event-driven | met |
+| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.57 | 9.01 to 9.05 | 9.01 to 9.04 | 10.0 to 10.1 | extracted core, logic event-driven | met |
+| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.222 to 0.230 | 0.143 to 0.167 | 0.169 to 0.273 | extracted core, logic event-driven | met |
 | fire_mismatch | fire_v (V), 30 mismatch samples | 0.1 to 0.25 | 0.145 to 0.164 | 0.159 to 0.179 | 0.173 to 0.192 | 0.129 to 0.145 | schematic blocks | met |
 | startup_dac | settle_en_us (us) | 1 | 0.737 | 0.627 | 0.710 | 0.727 | schematic | met |
 | startup_dac_cascode | cascode_en_us (us), CAS after EN | 1 | 0.582 | 0.587 | 0.511 | 0.754 | schematic | met |
