@@ -22,9 +22,9 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
 
 ## Results
 
-Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run with an empty HOME, on commit 163ffe4 (later commits change documents, model/sweep.py, which CI does not run, and keys without a colon in signoff/pending). The run took 7,796 s on 8 cores, shared with an electrode sweep for part of it, and make printed no error; the longest simulation was pulse_rc at ff_hot, 3,810 s. core ends in SIGNOFF PASS: DRC and LVS clean, its extraction, core_full_scale, and its layout fault caught. stim ends in SIGNOFF OPEN: 37 of 41 rows met, the four missed (lv_rating, junction, channel_lv, exit_lv) all stand in signoff/pending, and its three faults (two in circuits, one in the logic) are caught. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. The logic's kit cells come from the kit's own layout, extracted. The pulse benches simulate the logic synthesised with TEST, TCLK and SCAN_EN tied low, as they drive them, which the Makefile proves equal to the whole netlist. The idle bench and the production test simulate the whole netlist, and the flow bench proves the routed netlist equal to it. Since commit c3a286b (after the CI run above), exits, pulse_r and the transistor runs of model and testmode run their netlist event-driven in Icarus inside ngspice, between extracted kit cells on every pin (doc/cosim.md); pulse_rc, reset and idle keep the logic as extracted kit cells. The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
+Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run with an empty HOME, on commit COMMIT (later commits change documents only). On 8 cores the run took WALL s of wall time and CPU s of CPU time (GNU time's user time around `make test`, every simulation included); its longest simulation was LONGEST. core ends in SIGNOFF PASS: DRC and LVS clean, its extraction, core_full_scale, and its layout fault caught. stim ends in SIGNOFF VERDICT. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. pulse_rc, the reference run of the whole channel, and idle simulate the logic as the kit's cells extracted from their own layout, with TEST, TCLK and SCAN_EN tied low in pulse_rc as it drives them, which the Makefile proves equal to the whole netlist. exits, pulse_r and the transistor runs of model and testmode run the same gate netlist event-driven in Icarus inside ngspice, between extracted kit cells on every pin of the logic (doc/cosim.md), because their rows judge only the channel's own devices. Every run that simulates the logic's registers as kit cells counts the registers that move without their edge (rows register_moves, register_misses and idle_register_moves). The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
 
-Limits are the specification's. The rows channel_*, rest_grounded, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. signoff/pending also holds the open design findings that no row judges: the high-side switches' power-up order, the ground order beyond compliance, a second off sense for the high-side switches, the dummy after a one-clock rest, a pulse started too soon after a production test, and the DAC's overshoot at the start of phase 2, which hands over early on 2 kOhm + 33 nF (doc/electrode_sweep.md).
+Limits are the specification's. The rows channel_*, rest_grounded, register_*, idle_register_moves, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, hold the logic's registers to their own edges, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. signoff/pending also holds the open design findings that no row judges: the high-side switches' power-up order, the ground order beyond compliance, a second off sense for the high-side switches, the dummy after a one-clock rest, a pulse started too soon after a production test, and the DAC's overshoot at the start of phase 2, which hands over early on 2 kOhm + 33 nF (doc/electrode_sweep.md).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The datasheet (doc/datasheet.md) describes the channel, its pins, its sequences,
     make pulse    # one full-scale pulse on 1 kOhm + 33 nF at typical, printed and plotted to build/pulse/
     make test     # the whole check: tool tests, the logic and layout builds, and signoff run on every configuration
 
-`make test` is what CI runs (.ci/run). Other targets: `make logic` (Yosys onto sky130_fd_sc_hd, the SPICE netlists of kit cells, the proof that the pulse benches' netlist equals the whole one, and the event-driven logic of doc/cosim.md), `make layout` (the core's GDS and its extraction into build/layout/), `make flow` (the logic through the kit's stock OpenROAD flow), `make sweep` (full-scale pulses on a range of series-RC electrodes on the model, two on transistors, kept in doc/electrode_sweep.md), `make crossed` (the block benches at the crossed corners, benches/crossed.toml), `make resets` (a whole pulse with a reset and the clock stopped in each phase), `make tools-test`. tools/kit_cells.py writes the logic's kit cells into signoff/stim.toml after an RTL change.
+`make test` is what CI runs (.ci/run). Other targets: `make logic` (Yosys onto sky130_fd_sc_hd, the SPICE netlists of kit cells, the proof that the pulse benches' netlist equals the whole one, and the event-driven logic of doc/cosim.md), `make layout` (the core's GDS and its extraction into build/layout/), `make flow` (the logic through the kit's stock OpenROAD flow), `make sweep` (full-scale pulses on a range of series-RC electrodes on the model, two on transistors, kept in doc/electrode_sweep.md), `make crossed` (the block benches at the crossed corners, benches/crossed.toml), `make resets` (a whole pulse with a reset and the clock stopped in each phase), `make order` (pulse_rc at typical under the other linear solver and with the netlists' element order reversed, doc/order.md), `make tools-test`. tools/kit_cells.py writes the logic's kit cells into signoff/stim.toml after an RTL change.
 
 ## Tools
 

@@ -133,3 +133,16 @@ Not measured: KLU in exits, pulse_r and the model's pulse, and longer largest st
 - With the cells' delays, d_cosim lost an output: in a pulse_r run at ss_hot outside signoff, SWH_A stayed on after the end of phase 2 (27.5 us), though the logic had turned H0 off, and SWG_A closed under it. The figures of pulse_r end at 27.05 us and those of the model's pulse before the end of phase 2, so neither moved, but any figure taken after a last edge in those benches would be wrong. We have not found which of d_cosim's cut-back steps drops it.
 - exits holds the logic in zero time (above), which underestimates exit_high by about 50 mV at the exit edges.
 - Not run: the exit cases at ss_cold and ss_hot, and at ff_hot beyond POL 0 ways 1, 2, 3 and 8; pulse_r at ss_cold and ff_hot; model and testmode beyond tt; the faults; `signoff run`; and the whole check's CPU time.
+
+## In the CI run
+
+The first fresh-clone CI run with the event-driven logic (commit 850364b) found two things that the runs above did
+not:
+
+- The model's transistor pulse stopped on a time reversal in Icarus at three corners with the cells' delays
+  (failures/cosim-time-reversal.md); it now runs the zero-time netlist, as the exits do.
+- exit_junction missed at ff_hot with POL 1 in the interphase exits by RST_N and by an illegal STATE (ways 3 and
+  7): SWD0's drain was forward-biased to its isolated p-well by 0.367 and 0.377 V, where the kit-cell logic gave at
+  most 0.273 V at ff_hot in the last CI run before. Zero time moves the drives of one clock edge together, which is
+  the only difference between the two runs that we know of; we have not traced it. The row stands in
+  signoff/pending.

@@ -163,13 +163,13 @@ Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence
 
 ## Results and simulation cost
 
-Every row's figure at each corner, from `signoff run` on both configurations in a fresh clone through .ci/run, commit 163ffe4, with an empty HOME. The Netlist column says what each row simulates: the extracted core (with the other blocks as schematics), the leaf schematics, the model against the transistors, the RTL, or the routed logic. A range is the spread over the row's cases or samples; a blank cell is a corner that the row does not name. core ended in SIGNOFF PASS and stim in SIGNOFF OPEN, with the four missed rows in signoff/pending.
+Every row's figure at each corner, from `signoff run` on both configurations in a fresh clone through .ci/run, commit COMMIT, with an empty HOME. The Netlist column says what each row simulates: the extracted core (with the other blocks as schematics), with the logic as extracted kit cells or event-driven in Icarus (cosim.md), the leaf schematics, the model against the transistors, the RTL, or the routed logic. A range is the spread over the row's cases or samples; a blank cell is a corner that the row does not name. core ended in SIGNOFF PASS and stim in SIGNOFF VERDICT.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | main_tt | pulse_rc q_err_pct (%) | 5 | 1.07 |  |  |  | extracted core | met |
 | main | pulse_rc q_err_pct (%) | 5 | 1.07 | 1.52 | 1.36 | 0.618 | extracted core | met |
-| full_scale | pulse_r fs_err_pct (%), HVDD 9.0 V | 5 | 0.249 | 0.753 | 0.555 | 0.157 | extracted core | met |
+| full_scale | pulse_r fs_err_pct (%), HVDD 9.0 V | 5 | 0.249 | 0.753 | 0.555 | 0.157 | extracted core, logic event-driven | met |
 | core_full_scale | core fs_err_pct (%), core alone, HVDD 9.0 V | 5 | 0.24 | 0.75 | 0.55 | 0.16 | extracted core | met |
 | dnl | dnl_lsb (LSB), 30 mismatch samples | 0.5 | 0.0085 to 0.062 |  |  |  | extracted core | met |
 | inl | inl_lsb (LSB), 30 mismatch samples | 0.5 | 0.0078 to 0.033 |  |  |  | extracted core | met |
@@ -185,20 +185,23 @@ Every row's figure at each corner, from `signoff run` on both configurations in 
 | fire | fire_v (V) | 0.1 to 0.25 | 0.153 | 0.167 | 0.181 | 0.137 | extracted core | met |
 | recover | recover_us (us) | 1 | 0.087 | 0.104 | 0.106 | 0.275 | extracted core | met |
 | rest_grounded | rest_open_ns (ns) | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| register_moves | pulse_rc register_moves (moves), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
+| register_misses | pulse_rc register_misses (edges), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
+| idle_register_moves | idle register_moves (moves), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
 | idle | i_na (nA) | 100 | 6.99 |  |  |  | extracted core | met |
-| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.748 | 0.682 | 0.785 | 0.850 | model against transistors, extracted core | met |
-| testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core | met |
+| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.748 | 0.682 | 0.785 | 0.850 | model against transistors, extracted core, logic event-driven | met |
+| testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core, logic event-driven | met |
 | logic_bench | logic failures (checks) | 0 | 0 |  |  |  | RTL and model | met |
 | logic_reset | logic reset_unknown (outputs) | 0 | 0 |  |  |  | RTL | met |
 | flow_drc | flow route_violations | 0 | 0 |  |  |  | routed logic | met |
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
-| exit_low | exits e_low_v (V), 18 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 | -0.063 to -0.022 | -0.053 to -0.019 | extracted core | met |
-| exit_high | exits e_high_v (V) above HVDD, 18 cases | 0.25 | -0.176 to 0.07 | -0.176 to 0.054 | -0.207 to 0.042 | -0.188 to 0.122 | extracted core | met |
-| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.91 | 1.64 to 1.67 | 1.64 to 1.67 | 2.01 to 2.04 | extracted core | missed, pending |
-| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.07 to 5.14 | 5.23 to 5.31 | 5.11 to 5.14 | 5.10 to 5.17 | extracted core | met |
-| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.57 | 9.01 to 9.05 | 9.01 to 9.04 | 10.0 to 10.1 | extracted core | met |
-| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.222 to 0.230 | 0.143 to 0.167 | 0.169 to 0.273 | extracted core | met |
+| exit_low | exits e_low_v (V), 20 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 | -0.063 to -0.022 | -0.053 to -0.019 | extracted core, logic event-driven | met |
+| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.176 to 0.07 | -0.176 to 0.054 | -0.207 to 0.042 | -0.188 to 0.122 | extracted core, logic event-driven | met |
+| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.91 | 1.64 to 1.67 | 1.64 to 1.67 | 2.01 to 2.04 | extracted core, logic event-driven | missed, pending |
+| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.07 to 5.14 | 5.23 to 5.31 | 5.11 to 5.14 | 5.10 to 5.17 | extracted core, logic event-driven | met |
+| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.57 | 9.01 to 9.05 | 9.01 to 9.04 | 10.0 to 10.1 | extracted core, logic event-driven | met |
+| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.222 to 0.230 | 0.143 to 0.167 | 0.169 to 0.273 | extracted core, logic event-driven | met |
 | fire_mismatch | fire_v (V), 30 mismatch samples | 0.1 to 0.25 | 0.145 to 0.164 | 0.159 to 0.179 | 0.173 to 0.192 | 0.129 to 0.145 | schematic blocks | met |
 | startup_dac | settle_en_us (us) | 1 | 0.737 | 0.627 | 0.710 | 0.727 | schematic | met |
 | startup_dac_cascode | cascode_en_us (us), CAS after EN | 1 | 0.582 | 0.587 | 0.511 | 0.754 | schematic | met |
@@ -212,6 +215,20 @@ Every row's figure at each corner, from `signoff run` on both configurations in 
 | overhead | overhead_ua (uA), stretch | 120 | 33.9 |  |  |  | extracted core | met (stretch) |
 | idle_fast | i_na (nA), stretch | 1000 |  |  |  | 323 | extracted core | met (stretch) |
 
-The channel benches use Gear integration, gmin at 1e-10 S, reltol at 1e-4 and a largest step of 100 ns (20 ns in the model's transistor pulse). pulse_r, the model's transistor pulse and the production test's transistor run keep the default reltol since their logic runs event-driven in Icarus (cosim.md). The exit cases keep the default reltol and a largest step of 50 ns, because at 1e-4 six of them ran for over 20 minutes each (failures/exits-reltol-slow.md). Longer steps, gmin at its default or reltol at its default let registers of the extracted kit cells flip with no clock edge, or miss the comparator's edge (doc/failures: "Registers of the logic flipped on long time steps", model-agreement.md). The extraction sorts its capacitors, so every extraction gives the same netlist.
+The channel benches use Gear integration and gmin at 1e-10 S. pulse_rc runs on KLU at the default reltol with steps of at most 20 ns: ngspice retries a rejected step from the iterate that failed, and longer steps near the comparator's trip set the handover register with no edge (failures/register-flips-rejected-step.md). `make order` shows its rows unchanged under the sparse solver and with the netlists' element order reversed (order.md). pulse_r, the exits and the transistor runs of model and testmode run the logic event-driven in Icarus at the default reltol (cosim.md). The smaller benches' settings and their cost are in cost.md.
 
-In the CI run that the README names (7,796 s on 8 cores, shared with an electrode sweep for part of it), pulse_rc took 2,896 to 3,810 s of ngspice a corner (ff_hot the longest), and the production test's transistor run 4,068 to 4,662 s a corner, at 20 MHz on the whole logic. The pulse benches simulate the logic with the test pins tied low, 68 kit cells, because the whole logic of about 195 cells made every channel run 2.5 times slower (failures/whole-logic-slows-channel-runs.md). We estimate the stim run at about 11 CPU-hours from its parts, so a 2-core machine would need about six hours for `make test`, far beyond CI's 120 minutes. The production test's transistor runs and the 72 exit cases are the first to trim there.
+The CI run that the README names took WALL s on 8 cores and CPU s of CPU time in all (GNU time's user time around `make test`). Cost by bench, as CPU time where we have it:
+
+| Bench | Runs in the check | CPU s a run | CPU s in all | From |
+|---|---|---|---|---|
+| pulse_rc | 4 | PULSERC | PULSERC_ALL | ngspice's analysis time in the CI run, one run a core, so about its CPU time |
+| exits | 80 | 17 | 1,360 | cost.md, tt |
+| testmode | 4 | TESTMODE | TESTMODE_ALL | the transistor run's analysis time in the CI run, and about 200 s of block runs (cosim.md) |
+| model | 4 | about 280 | about 1,100 | cosim.md, tt |
+| idle | 4 | IDLE | IDLE_ALL | analysis time in the CI run |
+| pulse_r | 8 (4 and its fault) | PULSER | PULSER_ALL | analysis time in the CI run |
+| fire | 240 | 1.0 | 240 | cost.md, tt |
+| dnl | 30 | 5.5 | 165 | cost.md, tt |
+| startup_dac, startup_highside, core | 16 | 1 to 3 | 30 | cost.md, tt |
+
+The rest of the CPU time is signoff's own work (extraction of the kit cells and the core, DRC, LVS), the logic and layout builds, the flow (about 300 s) and the logic bench (about 180 s).

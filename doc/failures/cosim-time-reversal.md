@@ -22,3 +22,11 @@ With all that, pulse_r still stopped at the start of phase 1 (5.50 us, "timestep
 ## Third failure on the way
 
 With the cells' delays, the exit on RST_N in phase 1 (exits way 2 at tt) crawled through the reset at 3.3 us for over 3 minutes of ngspice and stopped at 3.303 us with "timestep too small"; with a tenth of the delays it was as slow. exits therefore runs the netlist in zero time (`--delay-scale 0`), where it ran every case tried in 10 to 26 s. The same delays also lost SWH_A's turn-off at the end of phase 2 in a pulse_r run at ss_hot, after the bench's windows; that one stays open (cosim.md).
+
+## Fourth failure, in the first CI run
+
+In the fresh-clone CI run of 850364b, the model bench's transistor pulse, on the netlist with the cells' delays,
+stopped at three corners of four with "time reversal (22.539 us to 22.538 us) in Icarus Shim VPI", so model gave
+no figure there. The pulse now runs the zero-time netlist, as the exits do: model at ss_cold then gave q_err_pct
+0.693 and at ff_hot 0.843 (`signoff sim signoff/stim.toml model --corner C`, working tree). pulse_r and the
+production test keep the delays, and ran at every corner in that CI run.
