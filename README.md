@@ -22,58 +22,58 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
 
 ## Results
 
-Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run with an empty HOME, on commit COMMIT (later commits change documents only). On 8 cores the run took WALL s of wall time and CPU s of CPU time (GNU time's user time around `make test`, every simulation included); its longest simulation was LONGEST. core ends in SIGNOFF PASS: DRC and LVS clean, its extraction, core_full_scale, and its layout fault caught. stim ends in SIGNOFF VERDICT. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. pulse_rc, the reference run of the whole channel, and idle simulate the logic as the kit's cells extracted from their own layout, with TEST, TCLK and SCAN_EN tied low in pulse_rc as it drives them, which the Makefile proves equal to the whole netlist. exits, pulse_r and the transistor runs of model and testmode run the same gate netlist event-driven in Icarus inside ngspice, between extracted kit cells on every pin of the logic (doc/cosim.md), because their rows judge only the channel's own devices. Every run that simulates the logic's registers as kit cells counts the registers that move without their edge (rows register_moves, register_misses and idle_register_moves). The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
+Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run with an empty HOME, on commit 5597038 (later commits change documents only). On 8 cores the run took 1,758 s of wall time and 9,331 s of CPU time (GNU time's user time around `make test`, every simulation, build and tool included; 206 s more of system time); its longest simulation was pulse_rc at ff_hot, 1,090 s of ngspice. .ci/run prints all three. core ends in SIGNOFF PASS: DRC and LVS clean, its extraction, core_full_scale, and its layout fault caught. stim ends in SIGNOFF OPEN: 38 of 44 rows met, and the six missed (lv_rating, junction, channel_lv, exit_lv, exit_junction, register_moves) all stand in signoff/pending with their reasons. Its three faults (two in circuits, one in the logic) are caught. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. pulse_rc, the reference run of the whole channel, and idle simulate the logic as the kit's cells extracted from their own layout, with TEST, TCLK and SCAN_EN tied low in pulse_rc as it drives them, which the Makefile proves equal to the whole netlist. exits, pulse_r and the transistor runs of model and testmode run the same gate netlist event-driven in Icarus inside ngspice, between extracted kit cells on every pin of the logic (doc/cosim.md), because their rows judge only the channel's own devices. Every run that simulates the logic's registers as kit cells counts the registers that move without their edge (rows register_moves, register_misses and idle_register_moves). The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
 
 Limits are the specification's. The rows channel_*, rest_grounded, register_*, idle_register_moves, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, hold the logic's registers to their own edges, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. signoff/pending also holds the open design findings that no row judges: the high-side switches' power-up order, the ground order beyond compliance, a second off sense for the high-side switches, the dummy after a one-clock rest, a pulse started too soon after a production test, and the DAC's overshoot at the start of phase 2, which hands over early on 2 kOhm + 33 nF (doc/electrode_sweep.md).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | main_tt | pulse_rc q_err_pct (%) | 5 | 1.07 |  |  |  | extracted core | met |
-| main | pulse_rc q_err_pct (%) | 5 | 1.07 | 1.52 | 1.36 | 0.618 | extracted core | met |
+| main | pulse_rc q_err_pct (%) | 5 | 1.07 | 1.58 | 1.38 | 0.627 | extracted core | met |
 | full_scale | pulse_r fs_err_pct (%), HVDD 9.0 V | 5 | 0.249 | 0.753 | 0.555 | 0.157 | extracted core, logic event-driven | met |
-| core_full_scale | core fs_err_pct (%), core alone, HVDD 9.0 V | 5 | 0.24 | 0.75 | 0.55 | 0.16 | extracted core | met |
-| dnl | dnl_lsb (LSB), 30 mismatch samples | 0.5 | 0.0085 to 0.062 |  |  |  | extracted core | met |
-| inl | inl_lsb (LSB), 30 mismatch samples | 0.5 | 0.0078 to 0.033 |  |  |  | extracted core | met |
-| lv_rating | lv_max_v (V), kit cells included | 1.98 | 2.31 | 2.18 | 2.10 | 2.31 | extracted core, extracted kit cells | missed, pending |
+| core_full_scale | core fs_err_pct (%), core alone, HVDD 9.0 V | 5 | 0.244 | 0.748 | 0.549 | 0.162 | extracted core | met |
+| dnl | dnl_lsb (LSB), 30 mismatch samples | 0.5 | 0.00845 to 0.0615 |  |  |  | extracted core | met |
+| inl | inl_lsb (LSB), 30 mismatch samples | 0.5 | 0.00779 to 0.033 |  |  |  | extracted core | met |
+| lv_rating | lv_max_v (V), kit cells included | 1.98 | 2.31 | 2.18 | 2.1 | 4.13 | extracted core, extracted kit cells | missed, pending |
 | channel_lv | lv_analog_max_v (V), channel devices | 1.98 | 1.93 | 1.73 | 1.72 | 2.14 | extracted core | missed, pending |
-| channel_hv_vgs | hv_vgs_analog_max_v (V), channel devices | 5.5 | 5.11 | 5.13 | 5.11 | 5.18 | extracted core | met |
-| channel_hv_vds | hv_vds_analog_max_v (V), channel devices | 10.5 | 9.55 | 9.03 | 9.02 | 10.0 | extracted core | met |
-| hv_vgs | hv_vgs_max_v (V) | 5.5 | 5.11 | 5.13 | 5.11 | 5.18 | extracted core | met |
-| hv_vds | hv_vds_max_v (V) | 10.5 | 9.55 | 9.03 | 9.02 | 10.0 | extracted core | met |
-| junction | fwd_max_v (V), kit cells included | 0.3 | 0.535 | 0.569 | 0.493 | 0.405 | extracted core, extracted kit cells | missed, pending |
-| channel_junction | fwd_analog_max_v (V), channel devices | 0.3 | 0.197 | 0.208 | 0.165 | 0.169 | extracted core | met |
-| net_charge | net_q_pct (%) | 1 | 0.00022 | 0.00012 | 6.6e-05 | 0.00033 | extracted core | met |
+| channel_hv_vgs | hv_vgs_analog_max_v (V), channel devices | 5.5 | 5.11 | 5.13 | 5.12 | 5.18 | extracted core | met |
+| channel_hv_vds | hv_vds_analog_max_v (V), channel devices | 10.5 | 9.55 | 9.03 | 9.02 | 10 | extracted core | met |
+| hv_vgs | hv_vgs_max_v (V) | 5.5 | 5.11 | 5.13 | 5.12 | 5.18 | extracted core | met |
+| hv_vds | hv_vds_max_v (V) | 10.5 | 9.55 | 9.03 | 9.02 | 10 | extracted core | met |
+| junction | fwd_max_v (V), kit cells included | 0.3 | 0.538 | 0.57 | 0.496 | 0.416 | extracted core, extracted kit cells | missed, pending |
+| channel_junction | fwd_analog_max_v (V), channel devices | 0.3 | 0.195 | 0.205 | 0.162 | 0.167 | extracted core | met |
+| net_charge | net_q_pct (%) | 1 | 0.000154 | 0.000965 | 0.000798 | 0.000722 | extracted core | met |
 | fire | fire_v (V) | 0.1 to 0.25 | 0.153 | 0.167 | 0.181 | 0.137 | extracted core | met |
-| recover | recover_us (us) | 1 | 0.087 | 0.104 | 0.106 | 0.275 | extracted core | met |
+| recover | recover_us (us) | 1 | 0.0821 | 0.092 | 0.0976 | 0.275 | extracted core | met |
 | rest_grounded | rest_open_ns (ns) | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| register_moves | pulse_rc register_moves (moves), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
-| register_misses | pulse_rc register_misses (edges), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
-| idle_register_moves | idle register_moves (moves), kit cells | 0 | | | | | extracted core, extracted kit cells | met |
+| register_moves | pulse_rc register_moves (moves), kit cells | 0 | 0 | 0 | 0 | 1 | extracted core, extracted kit cells | missed, pending |
+| register_misses | pulse_rc register_misses (edges), kit cells | 0 | 0 | 0 | 0 | 0 | extracted core, extracted kit cells | met |
+| idle_register_moves | idle register_moves (moves), kit cells | 0 | 0 | 0 | 0 | 0 | extracted core, extracted kit cells | met |
 | idle | i_na (nA) | 100 | 6.99 |  |  |  | extracted core | met |
-| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.748 | 0.682 | 0.785 | 0.850 | model against transistors, extracted core, logic event-driven | met |
+| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.753 | 0.693 | 0.799 | 0.843 | model against transistors, extracted core, logic event-driven | met |
 | testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core, logic event-driven | met |
 | logic_bench | logic failures (checks) | 0 | 0 |  |  |  | RTL and model | met |
 | logic_reset | logic reset_unknown (outputs) | 0 | 0 |  |  |  | RTL | met |
 | flow_drc | flow route_violations | 0 | 0 |  |  |  | routed logic | met |
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
-| exit_low | exits e_low_v (V), 20 cases | -0.3 at least | -0.051 to -0.018 | -0.051 to -0.018 | -0.063 to -0.022 | -0.053 to -0.019 | extracted core, logic event-driven | met |
-| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.176 to 0.07 | -0.176 to 0.054 | -0.207 to 0.042 | -0.188 to 0.122 | extracted core, logic event-driven | met |
-| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.91 | 1.64 to 1.67 | 1.64 to 1.67 | 2.01 to 2.04 | extracted core, logic event-driven | missed, pending |
-| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.07 to 5.14 | 5.23 to 5.31 | 5.11 to 5.14 | 5.10 to 5.17 | extracted core, logic event-driven | met |
-| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.57 | 9.01 to 9.05 | 9.01 to 9.04 | 10.0 to 10.1 | extracted core, logic event-driven | met |
-| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.221 | 0.222 to 0.230 | 0.143 to 0.167 | 0.169 to 0.273 | extracted core, logic event-driven | met |
-| fire_mismatch | fire_v (V), 30 mismatch samples | 0.1 to 0.25 | 0.145 to 0.164 | 0.159 to 0.179 | 0.173 to 0.192 | 0.129 to 0.145 | schematic blocks | met |
-| startup_dac | settle_en_us (us) | 1 | 0.737 | 0.627 | 0.710 | 0.727 | schematic | met |
-| startup_dac_cascode | cascode_en_us (us), CAS after EN | 1 | 0.582 | 0.587 | 0.511 | 0.754 | schematic | met |
-| startup_dac_ramp | settle_ramp_us (us) | 11 | 8.29 | 9.84 | 9.14 | 7.09 | schematic | met |
-| startup_dac_ramp_cascode | cascode_ramp_us (us), CAS from the ramp | 11 | 8.66 | 9.82 | 9.30 | 8.42 | schematic | met |
+| exit_low | exits e_low_v (V), 20 cases | -0.3 at least | -0.179 to -0.0177 | -0.17 to -0.0178 | -0.155 to -0.0218 | -0.147 to -0.0185 | extracted core, logic event-driven | met |
+| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.176 to 0.113 | -0.174 to 0.0558 | -0.207 to 0.0424 | -0.187 to 0.124 | extracted core, logic event-driven | met |
+| exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.92 | 1.64 to 1.74 | 1.64 to 1.72 | 2.01 to 2.14 | extracted core, logic event-driven | missed, pending |
+| exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.09 to 5.16 | 5.23 to 5.37 | 5.11 to 5.16 | 5.15 to 5.19 | extracted core, logic event-driven | met |
+| exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.61 | 9.01 to 9.06 | 9.01 to 9.04 | 10 to 10.1 | extracted core, logic event-driven | met |
+| exit_junction | exits fwd_analog_max_v (V) | 0.3 | 0.179 to 0.24 | 0.221 to 0.244 | 0.143 to 0.213 | 0.168 to 0.377 | extracted core, logic event-driven | missed, pending |
+| fire_mismatch | fire_v (V), 30 mismatch samples | 0.1 to 0.25 | 0.145 to 0.163 | 0.16 to 0.18 | 0.174 to 0.193 | 0.129 to 0.145 | schematic blocks | met |
+| startup_dac | settle_en_us (us) | 1 | 0.737 | 0.627 | 0.696 | 0.724 | schematic | met |
+| startup_dac_cascode | cascode_en_us (us), CAS after EN | 1 | 0.583 | 0.587 | 0.512 | 0.755 | schematic | met |
+| startup_dac_ramp | settle_ramp_us (us) | 11 | 8.29 | 9.84 | 9.14 | 7.1 | schematic | met |
+| startup_dac_ramp_cascode | cascode_ramp_us (us), CAS from the ramp | 11 | 8.66 | 9.82 | 9.3 | 8.42 | schematic | met |
 | startup_dac_ramp_state | ramp_match_pct (%), ramp against enable | 0.5 | 0 | 0 | 0 | 0 | schematic | met |
-| startup_highside | leak_ua (uA), supplies together | 1 | 0.047 to 0.068 | 0.047 to 0.067 | 0.049 to 0.069 | 0.048 to 0.069 | schematic | met |
-| startup_highside_report | on_max_v (V), ON0 and ON1, supplies together | 0.2 | 6.2e-07 | 8.4e-09 | 1.1e-06 | 5.3e-05 | schematic | met |
+| startup_highside | leak_ua (uA), supplies together | 1 | 0.0475 to 0.0678 | 0.0473 to 0.0672 | 0.0486 to 0.0685 | 0.0481 to 0.0683 | schematic | met |
+| startup_highside_report | on_max_v (V), ON0 and ON1, supplies together | 0.2 | 6.28e-07 to 9.41e-07 | 5.17e-08 to 8.69e-07 | 1.09e-06 to 1.14e-06 | 5.25e-05 to 5.35e-05 | schematic | met |
 | startup_highside_vgs | hv_vgs_analog_max_v (V), supplies together | 5.5 | 5 | 5 | 5 | 5 | schematic | met |
-| startup_highside_junction | fwd_analog_max_v (V), supplies together | 0.3 | 0.033 to 0.054 | 0.088 to 0.101 | 0.035 to 0.057 | 0.024 to 0.039 | schematic | met |
-| overhead | overhead_ua (uA), stretch | 120 | 33.9 |  |  |  | extracted core | met (stretch) |
+| startup_highside_junction | fwd_analog_max_v (V), supplies together | 0.3 | 0.0334 to 0.0552 | 0.0878 to 0.0996 | 0.0355 to 0.0562 | 0.0132 to 0.0365 | schematic | met |
+| overhead | overhead_ua (uA), stretch | 120 | 34 |  |  |  | extracted core | met (stretch) |
 | idle_fast | i_na (nA), stretch | 1000 |  |  |  | 323 | extracted core | met (stretch) |
 
 The datasheet (doc/datasheet.md) describes the channel, its pins, its sequences, the production test and the overstress monitor. doc/stim_core.md describes the drawn core, doc/stim_dummy.md the dummy electrode, doc/model.md the model and its block runs, doc/logic_bench.md the logic's bench, doc/flow.md the flow, doc/exits.md the exit cases and doc/crossed_corners.md the block benches at the crossed corners. doc/design_review.rst holds the review findings and the run that covers each. doc/failures/ keeps a note for each design failure met on the way.

@@ -77,7 +77,7 @@ The two agree within 10 mV, the 50 ns run lying on the high side for e_high_v an
 
 ## Results
 
-The README's table holds each row's spread over the 18 cases of ways 1 to 9 at every corner, from the fresh-clone CI run named there (extracted core), with E0 and E1 as the only terminals. Every case reached its phase, and the handover came before the exit in the cases after it. exit_lv is missed at ff_hot only (2.01 to 2.04 V on comparator devices, with LVDD at 1.98 V) and stands in signoff/pending; every other exit row was met at every corner.
+The README's table holds each row's spread over the 20 cases of ways 1 to 10 at every corner, from the fresh-clone CI run named there (extracted core, logic event-driven in zero time), with E0, E1 and TL as the terminals. exit_low and exit_high are met at every corner. exit_lv is missed at ff_hot only (up to 2.14 V on XREF of the comparator, with LVDD at 1.98 V), and exit_junction at ff_hot only, in ways 3 and 7 with POL 1 (0.367 and 0.377 V on SWD0's drain to its p-well); both stand in signoff/pending.
 
 Way 10 (`signoff sim signoff/stim.toml exits --corner CORNER --at pol=POL --at way=10`, working tree of 2026-12-21 on branch repairs, extracted core, the other blocks from their schematics; E_R at the exit read from each run's raw file):
 
@@ -93,8 +93,8 @@ Way 10 (`signoff sim signoff/stim.toml exits --corner CORNER --at pol=POL --at w
 | hv_vds_analog_max_v (V) | 9.513 | 9.512 | 9.011 | 9.009 | 10.016 | 9.011 | 10.016 | 9.009 |
 | fwd_analog_max_v (V) | 0.195 | 0.202 | 0.222 | 0.163 | 0.167 | 0.221 | 0.171 | 0.168 |
 
-exit_low is missed in every way 10 run: T_G's falling gate kicks TL to -0.37 to -0.41 V for about 0.2 ns at the start of phase 1 (see "TL below -0.3 V at the start of phase 1"). The exit itself dips E_R to -0.18 to -0.23 V for about 0.2 ns. The fresh-clone `make pulse` of the same branch (pulse_rc, tt, commit 6f10deb) gave -0.224 V on E1 at its exit (220.52 us) and -0.398 V on TL at the start of its phase 1 (10.50 us), so the short pulse shows both events as a whole pulse does. At ff_hot exit_lv is missed by XREF of stim_comp (2.136 V held), the node that misses channel_lv as the bias turns on in phase 1; elsewhere the comparator's input pair holds the largest voltage.
+With T_G's gate as it was then, exit_low was missed in every way 10 run: T_G's falling gate kicked TL to -0.37 to -0.41 V for about 0.2 ns at the start of phase 1 (see "TL below -0.3 V at the start of phase 1"). T_G's gate now falls through 100 kOhm, and way 10 meets exit_low at every corner in the CI run. The exit itself dips E_R to -0.18 to -0.23 V for about 0.2 ns. The fresh-clone `make pulse` of the same branch (pulse_rc, tt, commit 6f10deb) gave -0.224 V on E1 at its exit (220.52 us) and -0.398 V on TL at the start of its phase 1 (10.50 us), so the short pulse shows both events as a whole pulse does. At ff_hot exit_lv is missed by XREF of stim_comp (2.136 V held), the node that misses channel_lv as the bias turns on in phase 1; elsewhere the comparator's input pair holds the largest voltage.
 
 Run with a largest step of 1 ns (`--at maxstep=1e-9`, tt, POL 0), way 10 gave e_low_v -0.410 V, E_R -0.221 V at the exit, charge_v -0.0148 V and fwd_analog_max_v 0.196 V, within 3 mV of the 50 ns run.
 
-Ways 1 to 9 with TL among the terminals (tt, POL 0 and 1, same tree): TL set neither extreme in any case, its lowest being -0.002 V. e_low_v spans -0.051 to -0.018 V and e_high_v -0.176 to 0.111 V, and every exit row is met. In the POL 1 cases after the handover (ways 1, 5 and 9) the handover did not come: handover 0, charge_v 1.234 V, and the bench before way 10 and TL gives the same (see "No handover before the exit in the POL 1 exits after the handover at tt").
+Ways 1 to 9 with TL among the terminals (tt, POL 0 and 1, same tree): TL set neither extreme in any case, its lowest being -0.002 V. e_low_v spans -0.051 to -0.018 V and e_high_v -0.176 to 0.111 V, and every exit row is met. In the POL 1 cases after the handover (ways 1, 5 and 9) the handover did not come: handover 0, charge_v 1.234 V, and the bench before way 10 and TL gives the same (see "No handover before the exit in the POL 1 exits after the handover at tt"). That ran the logic as kit cells at the default reltol; with the logic event-driven, way 1 with POL 1 at tt hands over (handover 1, e_high_v 0.086 V, working tree of 850364b).

@@ -14,3 +14,7 @@ transistors by up to 19%").
 
 Fix: none yet. Until the walk hands over in these cases, exit_low, exit_high and the ratings at tt, POL 1, ways 1, 5
 and 9 judge an exit before the handover, which ways 4 and 8 already cover.
+
+Since then the exits run the logic event-driven in Icarus (cosim.md), where a rejected step backs up the event
+queue: way 1 with POL 1 at tt hands over (handover 1, e_high_v 0.086 V), and the CI run of 5597038 met every exit
+row at tt. The cause in the kit-cell logic is the one in failures/register-flips-rejected-step.md.
