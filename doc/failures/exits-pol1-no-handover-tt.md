@@ -17,4 +17,4 @@ and 9 judge an exit before the handover, which ways 4 and 8 already cover.
 
 Since then the exits run the logic event-driven in Icarus (cosim.md), where a rejected step backs up the event
 queue: way 1 with POL 1 at tt hands over (handover 1, e_high_v 0.086 V), and the CI run of 5597038 met every exit
-row at tt. The cause in the kit-cell logic is the one in failures/register-flips-rejected-step.md.
+row at tt. We did not trace the kit-cell case further; it looks like the upsets of failures/register-flips-rejected-step.md.
