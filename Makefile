@@ -120,8 +120,8 @@ $(BUILD)/logic/stim_logic_pulse_cosim.spice: $(BUILD)/logic/stim_logic_pulse.spi
 $(BUILD)/logic/stim_logic_cosim.spice: $(BUILD)/logic/stim_logic.spice $(COSIM_DEPENDS)
 	$(call cosim_netlist,stim_logic,stim_logic_cosim,1)
 
-# exits runs the pulse netlist in zero time: with the cells' delays, the exit on RST_N in phase 1 stopped at 3.30 us
-# with "timestep too small" (doc/cosim.md)
+# exits and the model's pulse run the pulse netlist in zero time: with the cells' delays, the exit on RST_N in phase 1
+# stopped at 3.30 us with "timestep too small", and the model's pulse on a time reversal in Icarus (doc/cosim.md)
 $(BUILD)/logic/stim_logic_pulse_zero_cosim.spice: $(BUILD)/logic/stim_logic_pulse.spice $(COSIM_DEPENDS)
 	$(call cosim_netlist,stim_logic_pulse,stim_logic_pulse_zero_cosim,0)
 
