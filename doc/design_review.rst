@@ -477,7 +477,8 @@ to 45 are the next step's; the rest are covered as below.
      - Decks and cells named the kit by an absolute path.
      - broke make pulse with the kit elsewhere
      - Every deck reads $PDK_ROOT, and the kit's junction model comes in through the configuration.
-     - make pulse in a fresh clone with PDK_ROOT at a link to the kit and an empty HOME (2,498 s, exit 0)
+     - make pulse in a fresh clone of 587af78 with PDK_ROOT at a link to the kit and an empty HOME: 1,404 s,
+       exit 0, q_err_pct 1.07, the plot written, no path to /opt/pdk in the deck
    * - 49
      - make pulse in a fresh clone stopped after 8 s, with no extraction of the core, and make layout failed with
        PDK_ROOT unset.
