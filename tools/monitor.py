@@ -209,17 +209,7 @@ def stress(names, data, parts, skip_kit_cells=False):
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise MonitorError("the run's time goes backwards")
-    column = {}
-    for index, name in enumerate(names):
-        match = re.fullmatch(r"v\((.*)\)", name)
-        column[match[1] if match else name] = index
-
-    def voltage(node):
-        if node == "0":
-            return np.zeros(len(time))
-        if node not in column:
-            raise MonitorError(f"the run saved no voltage of node {node}")
-        return data[:, column[node]]
+    voltage = rawfile.node_lookup(names, data, MonitorError)
 
     # Peaks first, then the held value only where a peak could still beat the best so far.
     candidates = {rating: [] for rating in RATINGS}

@@ -1,5 +1,7 @@
 """Reads the first plot of an ngspice raw file, binary or ASCII, real data only."""
 
+import re
+
 import numpy as np
 
 
@@ -95,3 +97,20 @@ def _ascii_values(text, points, count, path):
                 raise RawError(f"{path}: garbled value {words[index]!r}") from None
             index += 1
     return data
+
+
+def node_lookup(names, data, error):
+    """A function that gives a node's voltage as saved in the run ("0" is ground); a node not saved raises error."""
+    column = {}
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        column[match[1] if match else name] = index
+
+    def voltage(node):
+        if node == "0":
+            return np.zeros(len(data))
+        if node not in column:
+            raise error(f"the run saved no voltage of node {node}")
+        return data[:, column[node]]
+
+    return voltage

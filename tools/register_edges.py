@@ -147,17 +147,7 @@ def signals(names, data):
         raise EdgeError("the run holds fewer than two time points")
     if np.any(np.diff(time) < 0):
         raise EdgeError("the run's time goes backwards")
-    column = {}
-    for index, name in enumerate(names):
-        match = re.fullmatch(r"v\((.*)\)", name)
-        column[match[1] if match else name] = index
-
-    def voltage(node):
-        if node == "0":
-            return np.zeros(len(time))
-        if node not in column:
-            raise EdgeError(f"the run saved no voltage of node {node}")
-        return data[:, column[node]]
+    voltage = rawfile.node_lookup(names, data, EdgeError)
 
     return time, voltage
 
