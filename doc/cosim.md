@@ -143,6 +143,7 @@ not:
   (failures/cosim-time-reversal.md); it now runs the zero-time netlist, as the exits do.
 - exit_junction missed at ff_hot with POL 1 in the interphase exits by RST_N and by an illegal STATE (ways 3 and
   7): SWD0's drain was forward-biased to its isolated p-well by 0.367 and 0.377 V, where the kit-cell logic gave at
-  most 0.273 V at ff_hot in the last CI run before. Zero time moves the drives of one clock edge together, which is
-  the only difference between the two runs that we know of; we have not traced it. The row stands in
-  signoff/pending.
+  most 0.273 V at ff_hot in the last CI run before. Zero time moves the drives of one clock edge together, and the
+  kit cells had closed SWG0 about 0.3 ns after opening SWD0, which gave SWD0's well a head start to ground. The
+  well-off switches are now four times wider, and the well follows E0 without that head start
+  (failures/exits-swd-well-lags-ground.md): 0.167 and 0.168 V in those cases.
