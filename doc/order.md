@@ -1,6 +1,6 @@
 # pulse_rc under the other linear solver and the reversed element order
 
-pulse_rc runs on KLU at the default reltol with steps of at most 20 ns (failures/register-flips-rejected-step.md).
+pulse_rc runs on KLU at the default reltol, with chgtol at 1 fC and steps of at most 100 ns (failures/register-flips-rejected-step.md).
 Earlier outcomes of the channel's runs changed with KLU and with the order of the extracted capacitors, while
 registers of the logic could still flip. `make order` shows once, at tt, that the figures no longer depend on either.
 It runs three copies of the tracked tree at once:
@@ -31,24 +31,38 @@ and the reversed copy to the committed copy's, and the target fails on any row o
 
 ## Results
 
-`make order` at commit 850364b (the core extracted, the logic's kit cells extracted, the three copies at once on cores
-shared with other runs) passed: every row of both copies lies within its tolerance.
+`make order` at commit 8f7cb34 (chgtol at 1 fC and steps of at most 100 ns; the core extracted, the logic's kit cells
+extracted, the three copies at once on cores shared with other runs) failed on one row: lv_rating of the sparse copy
+lies 0.29 V from the committed copy's. Every other row of both copies lies within its tolerance, and the reversed
+copy meets every tolerance.
 
 | Row | committed (KLU) | sparse | reversed | Largest difference |
 |---|---|---|---|---|
-| main_tt, main (%) | 1.0724 | 1.0728 | 1.0728 | 0.0004 |
-| net_charge (%) | 0.00015 | 0.00011 | 0.00013 | 0.00004 |
-| fire (V) | 0.15332 | 0.15327 | 0.15327 | 0.00005 |
-| recover (us) | 0.0821 | 0.0827 | 0.0754 | 0.0067 |
-| overhead (uA) | 33.985 | 33.985 | 33.985 | 0 |
+| main_tt, main (%) | 1.0999 | 1.1000 | 1.1001 | 0.0002 |
+| net_charge (%) | 0.00045 | 0.00022 | 0.00023 | 0.00023 |
+| fire (V) | 0.153162 | 0.153160 | 0.153192 | 0.00003 |
+| recover (us) | 0.1128 | 0.1046 | 0.1037 | 0.0091 |
+| overhead (uA) | 33.942 | 33.942 | 33.942 | 0 |
 | rest_grounded (ns), register_moves, register_misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
-| channel_lv (V) | 1.9270 | 1.9274 | 1.9274 | 0.0004 |
-| channel_junction (V) | 0.1948 | 0.1948 | 0.1948 | 0 |
-| hv_vgs, channel_hv_vgs (V) | 5.1144 | 5.1144 | 5.1144 | 0 |
-| hv_vds, channel_hv_vds (V) | 9.5514 | 9.5513 | 9.5513 | 0.0001 |
-| lv_rating (V) | 2.3064 | 2.3060 | 2.3060 | 0.0004 |
-| junction (V) | 0.5377 | 0.5374 | 0.5374 | 0.0003 |
+| channel_lv (V) | 1.9288 | 1.9288 | 1.9288 | 0 |
+| channel_junction (V) | 0.2033 | 0.2033 | 0.2033 | 0 |
+| hv_vgs, channel_hv_vgs (V) | 5.1126 | 5.1126 | 5.1126 | 0 |
+| hv_vds, channel_hv_vds (V) | 9.5386 | 9.5385 | 9.5390 | 0.0004 |
+| lv_rating (V) | 2.3060 | 2.5963 | 2.3057 | 0.2903, outside |
+| junction (V) | 0.5368 | 0.5369 | 0.5369 | 0.0001 |
 
-recover moves most: it is read from the sampled current at the first point within 10% of the setpoint, so it moves by
-about one time step near the handover. ngspice's analysis took 1,000 s with KLU, 999 s with KLU and the reversed
-order, and 1,334 s with the sparse solver (elapsed time, shared cores).
+lv_rating is the kit cells' row, missed and pending at every corner. In the sparse copy it is held by a different
+node: the slave's p-stack node (a_1270_413) of a dfrtp_1 of the logic, between two p-devices that are both off, falls
+to -1.00 V at 111.0012 us, just after a CLK edge, and puts 2.60 V across X16 of that cell. Nothing but the devices'
+capacitance and leakage sets that node, and the two solvers end the same steps with it at different voltages. The
+committed and reversed copies hold the row at the stack node of a nor3_1 (2.306 V), as the earlier runs did. Every
+row that judges the channel's own devices, and every register count, is the same under both solvers. The
+tolerance stays as fixed before the runs, and the target's failure stands as a listed miss; make order is not part of
+the check.
+
+recover moves most among the met rows: it is read from the sampled current at the first point within 10% of the
+setpoint, so it moves by about one time step near the handover. ngspice's analysis took 1,197 s with KLU, 1,183 s
+with KLU and the reversed order, and 1,874 s with the sparse solver (elapsed time, shared cores).
+
+The run before, at commit 850364b with steps of at most 20 ns and the default chgtol, passed with every row within its
+tolerance (lv_rating 2.3064, 2.3060 and 2.3060 V).

@@ -58,10 +58,53 @@ runs; register_moves is tools/register_edges.py as committed with this note, rea
 | ss_cold, latch handover | 20 ns | gear, gmin 1e-10, klu | 1,088 | 0.167 | 0 |
 | ss_hot, latch handover | 20 ns | gear, gmin 1e-10, klu | 1,207 | 0.181 | 0 |
 
-## Still open at ff_hot
+## The flip at ff_hot, and the charge tolerance
 
-With the flip-flop handover and steps of at most 20 ns, pulse_rc at ff_hot (working tree of commit 51e3a7e with the
-flip-flop restored) still moves one register on its own: the negative-edge register of the state sampling
-(dfrtn_1) took a 0.5 ns glitch of its D at 220.05 us, as STATE returned to rest, with CLK high for 50 ns already.
-The same register moved at the same time with 100 ns steps, and the runs at reltol 1e-4 of the first step did not
-move it, at more than 25 minutes a run. The row register_moves stands in signoff/pending with this first attempt.
+With steps of at most 20 ns, pulse_rc at ff_hot still moved one register on its own: the negative-edge register of
+the state sampling (dfrtn_1) rose at 220.0508 us, as STATE returned to rest, with CLK_N high for 50 ns already.
+Every inner node of the flip-flop moved in one step of 0.38 ns, the slave's among them, though both its transfer
+gates were off; its D rose in the same step only because Q feeds the hold gate (o22a_1) in front of it. The same
+register moved with 100 ns and with 10 ns steps. It is the flip above again, on a different register: a trial step
+across the STATE edge whose iterates the retry kept.
+
+The cause of the long trial steps lies in the truncation test. ngspice bounds the local error of each charge by
+reltol times the larger of the charge and chgtol, which defaults to 10 fC. The kit cells' nodes carry a few fF
+(their extracted capacitances and gates of 0.36 to 1 um by 0.15 um), a few fC at most at 1.8 V, so the test allowed
+them errors of several times reltol, steps ran across their edges, and the iterates of a step that failed to
+converge could swing a whole latch. With chgtol at 1 fC no register moved at any corner in the runs below.
+
+Attempt 2, every run on a copy of the CI run's pulse_rc deck (commit 5597038, extracted core, extracted kit cells)
+with the options changed, `ngspice -b` under GNU time on cores shared by five to seven such runs, register_moves from
+tools/register_edges.py on its raw file. Points are the run's accepted time points.
+
+| Options beyond gear, gmin 1e-10, klu | Largest step | Corner | CPU s | Points | register_moves |
+|---|---|---|---|---|---|
+| none (the CI run's) | 20 ns | ff_hot | 1,224 | 33,450 | 1, the dfrtn_1 above |
+| reltol 3e-4 | 20 ns | ff_hot | 1,490 | about 39,600 | 1, the handover register at 184.424 us with its clock at 0.9 uV |
+| none | 10 ns | ff_hot | 1,629 | about 53,700 | 1, the dfrtn_1 above |
+| trtol 1 | 20 ns | ff_hot | 1,686 | about 44,600 | 0 |
+| chgtol 1e-16 | 20 ns | ff_hot | 1,942 | about 53,500 | 0 |
+| chgtol 1e-15 | 20 ns | ff_hot | 1,523 | 41,345 | 0 |
+| chgtol 1e-15 | 20 ns | tt | 1,629 | | 0 |
+| chgtol 1e-15 | 20 ns | ss_cold | 1,530 | | 0 |
+| chgtol 1e-15 | 20 ns | ss_hot | 1,588 | | 0 |
+| chgtol 1e-15 | 100 ns | ff_hot | 1,279 | about 25,900 | 0 |
+| chgtol 1e-15 | 100 ns | ss_cold | 1,072 | | 0 |
+| chgtol 1e-15 | 100 ns | ss_hot | 1,108 | | 0 |
+| chgtol 1e-15 | 100 ns | tt | 1,197 s of analysis (make order's committed copy, on the core with the wider well-off switches) | | 0 |
+
+chgtol at 1 fC with 20 ns steps costs about 40% more than the CI run's settings, which would put pulse_rc near the
+25-minute limit for one simulation. With 100 ns steps it costs about the same as before, and ss_cold, where 100 ns
+steps lost the handover at the default chgtol, hands over at 0.167 V with no register moving. pulse_rc now runs with
+chgtol = 1 fC and steps of at most 100 ns. tools/register_edges.py then accepts a register's edge until 100 ns after
+its move; in that tt run the handover register's output crossed half the supply 0.4 ns after CMP did, so it followed its edge.
+
+| Figure (chgtol 1e-15, 100 ns, against the CI run) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| fire_v (V) | 0.15316 / 0.15332 | 0.16698 / 0.16703 | 0.18074 / 0.18087 | 0.13693 / 0.13692 |
+| q_err_pct | 1.100 / 1.072 | 1.528 / 1.577 | 1.359 / 1.377 | 0.626 / 0.627 |
+| overhead_ua | 33.942 / 33.985 | 32.752 / 32.755 | 33.079 / 33.087 | 36.943 / 36.984 |
+
+The tt column is make order's committed copy, on the core with the wider well-off switches
+(failures/exits-swd-well-lags-ground.md); the other corners ran the CI run's core. register_moves stays a row at every
+corner, and the CI run that the README names gives its figures.
