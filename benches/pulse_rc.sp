@@ -56,12 +56,12 @@ XCHAN e0 e1 hvdd vhl lvdd 0 iref clk rst_n state0 state1 pol code0 code1 code2 c
 * The default truncation tolerance matches forced 1 ns steps at the handover (doc/failures); trtol=1 costs 2.5 times
 * the iterations. gmin is raised to 100 pS (about 0.5 uA over the whole channel) against latches of the extracted
 * kit cells flipping on long steps.
-* Set chgtol to 1 fC, under the charges of the kit cells' nodes. At the default 10 fC the truncation test is blind
-* to the logic's and the comparator's small nodes, trial steps cross their edges, and ngspice retries a rejected
-* step from the iterate that failed, which left registers set with no edge (failures/register-flips-rejected-step.md).
-* KLU and the default reltol give the same figures at a third of the cost of reltol 1e-4 (doc/order.md).
-.option method=gear gmin=1e-10 chgtol=1e-15 klu
-.tran 20n {tend} 0 100n
+* Hold the step to 20 ns. ngspice retries a rejected step from the iterate that failed, and trial steps of 100 ns
+* near the comparator's trip swung CMP high and left the handover latch set with no edge at ss_cold and tt
+* (failures/register-flips-rejected-step.md). KLU and the default reltol give the same figures at a third of the cost
+* of reltol 1e-4 (doc/order.md).
+.option method=gear gmin=1e-10 klu
+.tran 20n {tend} 0 20n
 
 .control
 set filetype=binary

@@ -431,7 +431,7 @@ to 45 are the next step's; the rest are covered as below.
      - The benches whose rows judge only the channel's own devices (exits, pulse_r, the model's and the
        production test's transistor runs) run the logic event-driven in Icarus between kit cells that receive
        and drive its pins (cosim.md). pulse_rc, the reference run, keeps the kit cells, on KLU at the default
-       reltol with chgtol at 1 fC and steps of at most 100 ns. The smaller benches are in cost.md.
+       reltol with steps of at most 20 ns. The smaller benches are in cost.md.
      - .ci/run prints its wall time, the CPU time of make test and the longest simulation; the README states
        them from the run it names
    * - 42
@@ -439,10 +439,9 @@ to 45 are the next step's; the rest are covered as below.
        set with CMP below 0.2 mV, so the comparator never fired and fire had no value.
      - any transistor figure can carry a simulator artifact
      - Cause: ngspice retries a rejected step from the iterate that failed, and a trial step across the
-       comparator's trip swung CMP high in its iterates (failures/register-flips-rejected-step.md). The trial
-       steps crossed such edges because the default chgtol (10 fC) lies above the charges of the kit cells'
-       nodes, so the truncation test did not follow them; pulse_rc sets chgtol to 1 fC, with steps of at most
-       100 ns. A level-sensitive handover latch raced with itself as phase 2 armed it and was taken out again
+       comparator's trip swung CMP high in its iterates (failures/register-flips-rejected-step.md). Steps of at
+       most 20 ns keep the trip inside short steps; one flip at ff_hot stays open (register_moves, pending, two
+       attempts). A level-sensitive handover latch raced with itself as phase 2 armed it and was taken out again
        (failures/exits-handover-without-comparator.md).
      - Rows register_moves, register_misses (pulse_rc) and idle_register_moves at every corner
        (tools/register_edges.py, tests/test_register_edges.py); make order (order.md)

@@ -215,7 +215,7 @@ Every row's figure at each corner, from `signoff run` on both configurations in 
 | overhead | overhead_ua (uA), stretch | 120 | 34 |  |  |  | extracted core | met (stretch) |
 | idle_fast | i_na (nA), stretch | 1000 |  |  |  | 323 | extracted core | met (stretch) |
 
-The channel benches use Gear integration and gmin at 1e-10 S. pulse_rc runs on KLU at the default reltol, with chgtol at 1 fC and steps of at most 100 ns: ngspice retries a rejected step from the iterate that failed, and at the default chgtol of 10 fC the truncation test let trial steps cross the edges of the kit cells' small nodes, which set registers with no edge (failures/register-flips-rejected-step.md). `make order` shows its rows unchanged under the sparse solver and with the netlists' element order reversed (order.md). pulse_r, the exits and the transistor runs of model and testmode run the logic event-driven in Icarus at the default reltol (cosim.md). The smaller benches' settings and their cost are in cost.md.
+The channel benches use Gear integration and gmin at 1e-10 S. pulse_rc runs on KLU at the default reltol with steps of at most 20 ns: ngspice retries a rejected step from the iterate that failed, and longer steps near the comparator's trip set the handover register with no edge (failures/register-flips-rejected-step.md). `make order` shows its rows unchanged under the sparse solver and with the netlists' element order reversed (order.md). pulse_r, the exits and the transistor runs of model and testmode run the logic event-driven in Icarus at the default reltol (cosim.md). The smaller benches' settings and their cost are in cost.md.
 
 The CI run that the README names took 1,758 s on 8 cores and 9,331 s of CPU time in all (GNU time's user time around `make test`). Cost by bench, as CPU time where we have it:
 

@@ -1,6 +1,6 @@
 # pulse_rc under the other linear solver and the reversed element order
 
-pulse_rc runs on KLU at the default reltol, with chgtol at 1 fC and steps of at most 100 ns (failures/register-flips-rejected-step.md).
+pulse_rc runs on KLU at the default reltol with steps of at most 20 ns (failures/register-flips-rejected-step.md).
 Earlier outcomes of the channel's runs changed with KLU and with the order of the extracted capacitors, while
 registers of the logic could still flip. `make order` shows once, at tt, that the figures no longer depend on either.
 It runs three copies of the tracked tree at once:
@@ -31,6 +31,8 @@ and the reversed copy to the committed copy's, and the target fails on any row o
 
 ## Results
 
+pulse_rc ran with chgtol at 1 fC and steps of at most 100 ns from commit 8f7cb34 until the CI run of f096425 lost the
+handover at ff_hot with those settings (failures/register-flips-rejected-step.md); it is back on the settings above.
 `make order` at commit 8f7cb34 (chgtol at 1 fC and steps of at most 100 ns; the core extracted, the logic's kit cells
 extracted, the three copies at once on cores shared with other runs) failed on one row: lv_rating of the sparse copy
 lies 0.29 V from the committed copy's. Every other row of both copies lies within its tolerance, and the reversed
@@ -64,5 +66,5 @@ recover moves most among the met rows: it is read from the sampled current at th
 setpoint, so it moves by about one time step near the handover. ngspice's analysis took 1,197 s with KLU, 1,183 s
 with KLU and the reversed order, and 1,874 s with the sparse solver (elapsed time, shared cores).
 
-The run before, at commit 850364b with steps of at most 20 ns and the default chgtol, passed with every row within its
-tolerance (lv_rating 2.3064, 2.3060 and 2.3060 V).
+The run at commit 850364b, on the settings that pulse_rc has now (steps of at most 20 ns, the default chgtol), passed
+with every row within its tolerance (lv_rating 2.3064, 2.3060 and 2.3060 V).

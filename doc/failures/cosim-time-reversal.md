@@ -30,3 +30,23 @@ stopped at three corners of four with "time reversal (22.539 us to 22.538 us) in
 no figure there. The pulse now runs the zero-time netlist, as the exits do: model at ss_cold then gave q_err_pct
 0.693 and at ff_hot 0.843 (`signoff sim signoff/stim.toml model --corner C`, working tree). pulse_r and the
 production test keep the delays, and ran at every corner in that CI run.
+
+## Fifth failure, in the CI run of f096425
+
+With the wider well-off switches of the core (failures/exits-swd-well-lags-ground.md), the planted fault
+highside_cascode_gate stopped pulse_r at ss_hot with "time reversal (17.54054 us to 17.54053 us) in Icarus Shim VPI",
+so the fault gave an error in place of a failed full_scale, and the check of the faults failed. The same run without
+the fault passed at every corner. Largest steps of 20, 50 and 200 ns and KLU stopped at the same time. We tried on
+copies of the tree, every corner of pulse_r with and without the fault (`signoff sim signoff/stim.toml pulse_r`):
+
+| Netlist for pulse_r | Without the fault | With the fault |
+|---|---|---|
+| cells' delays, d_cosim 300 ps (as before) | met at every corner | time reversal at ss_hot |
+| cells' delays, d_cosim 400 ps | no current in phase 2 at three corners | missed at every corner |
+| cells' delays, d_cosim 500 ps | no current in phase 2 at three corners | missed at every corner |
+| 1.2 times the cells' delays, d_cosim 300 ps | met at every corner, the same fs_err_pct as the CI run to 0.001 points | missed at every corner, 99.98 to 99.99% |
+
+A longer d_cosim delay moved all of the logic's outputs behind CMP together, and the handover register then missed its
+arming as in stim_ctrl-handover-register-race.md, which the cells' skews avoid. pulse_r now takes 1.2 times the
+typical Liberty delays, between the typical and the slow corner's. This works round a fault of the interface between
+ngspice and Icarus, which we have not found; the model's pulse and the exits stay in zero time.

@@ -95,8 +95,8 @@ tools/register_edges.py on its raw file. Points are the run's accepted time poin
 
 chgtol at 1 fC with 20 ns steps costs about 40% more than the CI run's settings, which would put pulse_rc near the
 25-minute limit for one simulation. With 100 ns steps it costs about the same as before, and ss_cold, where 100 ns
-steps lost the handover at the default chgtol, hands over at 0.167 V with no register moving. pulse_rc now runs with
-chgtol = 1 fC and steps of at most 100 ns. tools/register_edges.py then accepts a register's edge until 100 ns after
+steps lost the handover at the default chgtol, hands over at 0.167 V with no register moving. pulse_rc ran with
+chgtol = 1 fC and steps of at most 100 ns from commit 8f7cb34. tools/register_edges.py then accepts a register's edge until 100 ns after
 its move; in that tt run the handover register's output crossed half the supply 0.4 ns after CMP did, so it followed its edge.
 
 | Figure (chgtol 1e-15, 100 ns, against the CI run) | tt | ss_cold | ss_hot | ff_hot |
@@ -108,3 +108,21 @@ its move; in that tt run the handover register's output crossed half the supply 
 The tt column is make order's committed copy, on the core with the wider well-off switches
 (failures/exits-swd-well-lags-ground.md); the other corners ran the CI run's core. register_moves stays a row at every
 corner, and the CI run that the README names gives its figures.
+
+## Attempt 2 in the CI run
+
+The fresh-clone CI run of f096425 (chgtol at 1 fC, steps of at most 100 ns, the core with the wider well-off
+switches) lost the handover at ff_hot: the handover register (dfrtp_1) set at 184.449 us with its clock at 0.5 uV,
+CMP never crossed half the supply, and fire and recover had no value. tt, ss_cold and ss_hot gave 0 moves. On a copy
+of that ff_hot deck (`ngspice -b`, shared cores):
+
+| Options beyond gear, gmin 1e-10, klu | Largest step | CPU s | register_moves | fire_v (V) |
+|---|---|---|---|---|
+| none | 20 ns | 1,159 | 1, the dfrtn_1 at 220.0508 us | 0.1369 |
+| chgtol 1e-15 | 50 ns | 1,260 | 0 | 0.0455, the handover early |
+| chgtol 1e-15 | 100 ns (the CI run) | | 1, the handover register | none |
+
+So the charge tolerance removes the flips of the state registers, but with steps longer than 20 ns it does not keep
+the comparator's trip out of a rejected step, and with 20 ns steps it costs about 40% more, which the budget for the
+whole check does not hold. pulse_rc is back on steps of at most 20 ns at the default chgtol, and register_moves stands
+in signoff/pending with this second attempt, missed at ff_hot by the dfrtn_1 above.
