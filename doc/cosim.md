@@ -24,6 +24,8 @@ The subcircuit holds, in order:
 
 In Icarus each cell's output follows its inputs by one delay, the larger of its rise and fall delays in the typical Liberty (the largest over the cell's arcs) at the load on it and a 50 ps input slew, so registers and gates meet their edges in about the order that the kit cells do. With separate rise and fall delays a change passes through unknown, and in pulse_r the bridge then lost SWD_A's opening at the end of phase 1. d_cosim holds each output 300 ps: an output that Icarus schedules after its cause reaches ngspice behind the analog time, and d_cosim then cuts the step back to a third of its delay after that output; at 1 ps and at 33 ps that step failed (cosim-time-reversal.md in doc/failures). An output therefore lands 200 to 300 ps after Icarus gives it, plus half the bridge's ramp.
 
+pulse_r takes 1.2 times those delays (`--delay-scale 1.2`): at 1.0 its planted fault stopped at ss_hot on a time reversal in Icarus (failures/cosim-time-reversal.md). The production test keeps 1.0.
+
 exits runs the same netlist in zero time (build/logic/stim_logic_pulse_zero_cosim.*, `--delay-scale 0`), so that every output changes 300 ps after the input edge that causes it. With the cells' delays, its exit on RST_N in phase 1 (way 2 at tt) crawled through the 3.3 us reset for over 3 minutes of ngspice and stopped at 3.303 us with "timestep too small"; with a tenth of the delays it was as slow. In zero time, the order of two changes in the same instant is Icarus's: when PHASE2 arms the handover register with CMP already high, its clock and its reset move together. No exit case arms it so: CMP rises during phase 2 in the cases after the handover and stays low before it.
 
 ngspice's Icarus interface reports the logic's outputs only from the first time step, so its operating point sees every output low. We therefore read each output's level at rest from the netlist in Icarus (every input low, each gate sense ON0, ON1, GON0, GON1 following its switch's gate) and return the outputs that are high at rest (G0, G1 and T_G) inverted through an inverting bridge. Every delayed net starts unknown in Icarus, and a loop of gates stays unknown unless its inputs force it, so the wrapper shows the logic every input low for the first 2.5 ns and holds its outputs at their rest levels for the first 5 ns. The operating point then starts the channel with its logic at rest, as the kit cells did.
