@@ -114,10 +114,8 @@ endef
 
 COSIM_DEPENDS := tools/cosim_netlist.py tools/gate_netlist.py signoff/stim.toml
 
-# pulse_r's netlist takes 1.2 times the cells' typical delays: at 1.0 the faulted pulse_r at ss_hot stopped on a
-# time reversal in Icarus at 17.54 us (doc/failures/cosim-time-reversal.md)
 $(BUILD)/logic/stim_logic_pulse_cosim.spice: $(BUILD)/logic/stim_logic_pulse.spice $(COSIM_DEPENDS)
-	$(call cosim_netlist,stim_logic_pulse,stim_logic_pulse_cosim,1.2)
+	$(call cosim_netlist,stim_logic_pulse,stim_logic_pulse_cosim,1)
 
 $(BUILD)/logic/stim_logic_cosim.spice: $(BUILD)/logic/stim_logic.spice $(COSIM_DEPENDS)
 	$(call cosim_netlist,stim_logic,stim_logic_cosim,1)

@@ -21,10 +21,8 @@ XSWD1 E1 GATED1 DT BODY1 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 
 * W 10 um: carries up to 0.5 mA of well current with under 0.1 V of drop at Vgs 3.5 V
 XWELLON0 DX GATED0 BODY0 BODY0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XWELLON1 DX GATED1 BODY1 BODY1 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* W 16 um: an exit that closes SWG as SWD opens drops E to ground in 0.2 ns, and the well must follow within a
-* nanosecond or SWD's drain junction holds over 0.3 V forward (0.37 V at ff_hot with 4 um)
-XWELLOFF0 BODY0 GATEOFFD0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XWELLOFF1 BODY1 GATEOFFD1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XWELLOFF0 BODY0 GATEOFFD0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWELLOFF1 BODY1 GATEOFFD1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate drivers
 XSHIFTG0 G0 GATEG0 GATEOFFG0 VHL LVDD GND stim_lowside_driver

@@ -368,7 +368,7 @@ set swd_x [expr {$wellon_x + [dict get $wellon ox] + $gap_mv + 5.495}]
 set swd [mirrored nfet_g5v0d10v5 120 0.5 12 {E0 GATED0 DT BODY0} {E1 GATED1 DT BODY1} $swd_x]
 set swd_outer [expr {$swd_x + [dict get $swd ox]}]
 set welloff_x [expr {11.63 + [dict get $cascode ox] + 4.0}]
-mirrored nfet_g5v0d10v5 16 0.5 4 {BODY0 GATEOFFD0 GND GND} {BODY1 GATEOFFD1 GND GND} $welloff_x
+mirrored nfet_g5v0d10v5 4 0.5 1 {BODY0 GATEOFFD0 GND GND} {BODY1 GATEOFFD1 GND GND} $welloff_x
 set swg_x [expr {$swd_outer + 14.0 + 5.495}]
 mirrored nfet_g5v0d10v5 120 0.5 12 {E0 GATEG0 GND GND} {E1 GATEG1 GND GND} $swg_x
 
