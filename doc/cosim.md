@@ -24,8 +24,6 @@ The subcircuit holds, in order:
 
 In Icarus each cell's output follows its inputs by one delay, the larger of its rise and fall delays in the typical Liberty (the largest over the cell's arcs) at the load on it and a 50 ps input slew, so registers and gates meet their edges in about the order that the kit cells do. With separate rise and fall delays a change passes through unknown, and in pulse_r the bridge then lost SWD_A's opening at the end of phase 1. d_cosim holds each output 300 ps: an output that Icarus schedules after its cause reaches ngspice behind the analog time, and d_cosim then cuts the step back to a third of its delay after that output; at 1 ps and at 33 ps that step failed (cosim-time-reversal.md in doc/failures). An output therefore lands 200 to 300 ps after Icarus gives it, plus half the bridge's ramp.
 
-pulse_r takes 1.2 times those delays (`--delay-scale 1.2`): at 1.0 its planted fault stopped at ss_hot on a time reversal in Icarus (failures/cosim-time-reversal.md). The production test keeps 1.0.
-
 exits runs the same netlist in zero time (build/logic/stim_logic_pulse_zero_cosim.*, `--delay-scale 0`), so that every output changes 300 ps after the input edge that causes it. With the cells' delays, its exit on RST_N in phase 1 (way 2 at tt) crawled through the 3.3 us reset for over 3 minutes of ngspice and stopped at 3.303 us with "timestep too small"; with a tenth of the delays it was as slow. In zero time, the order of two changes in the same instant is Icarus's: when PHASE2 arms the handover register with CMP already high, its clock and its reset move together. No exit case arms it so: CMP rises during phase 2 in the cases after the handover and stays low before it.
 
 ngspice's Icarus interface reports the logic's outputs only from the first time step, so its operating point sees every output low. We therefore read each output's level at rest from the netlist in Icarus (every input low, each gate sense ON0, ON1, GON0, GON1 following its switch's gate) and return the outputs that are high at rest (G0, G1 and T_G) inverted through an inverting bridge. Every delayed net starts unknown in Icarus, and a loop of gates stays unknown unless its inputs force it, so the wrapper shows the logic every input low for the first 2.5 ns and holds its outputs at their rest levels for the first 5 ns. The operating point then starts the channel with its logic at rest, as the kit cells did.
@@ -146,6 +144,6 @@ not:
 - exit_junction missed at ff_hot with POL 1 in the interphase exits by RST_N and by an illegal STATE (ways 3 and
   7): SWD0's drain was forward-biased to its isolated p-well by 0.367 and 0.377 V, where the kit-cell logic gave at
   most 0.273 V at ff_hot in the last CI run before. Zero time moves the drives of one clock edge together, and the
-  kit cells had closed SWG0 about 0.3 ns after opening SWD0, which gave SWD0's well a head start to ground. The
-  well-off switches are now four times wider, and the well follows E0 without that head start
-  (failures/exits-swd-well-lags-ground.md): 0.167 and 0.168 V in those cases.
+  kit cells had closed SWG0 about 0.3 ns after opening SWD0, which gave SWD0's well a head start to ground
+  (failures/exits-swd-well-lags-ground.md). Wider well-off switches met the row but were taken out again, and the row
+  stands in signoff/pending.

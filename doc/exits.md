@@ -77,7 +77,7 @@ The two agree within 10 mV, the 50 ns run lying on the high side for e_high_v an
 
 ## Results
 
-The README's table holds each row's spread over the 20 cases of ways 1 to 10 at every corner, from the fresh-clone CI run named there (extracted core, logic event-driven in zero time), with E0, E1 and TL as the terminals. exit_low and exit_high are met at every corner. exit_lv is missed at ff_hot only (up to 2.14 V on XREF of the comparator, with LVDD at 1.98 V) and stands in signoff/pending. exit_junction is met at every corner: at ff_hot, ways 3 and 7 with POL 1 held SWD0's drain 0.367 and 0.377 V forward of its p-well until the well-off switches were widened (failures/exits-swd-well-lags-ground.md).
+The README's table holds each row's spread over the 20 cases of ways 1 to 10 at every corner, from the fresh-clone CI run named there (extracted core, logic event-driven in zero time), with E0, E1 and TL as the terminals. exit_low and exit_high are met at every corner. exit_lv is missed at ff_hot only (up to 2.14 V on XREF of the comparator, with LVDD at 1.98 V), and exit_junction at ff_hot only, in ways 3 and 7 with POL 1 (0.367 and 0.377 V on SWD0's drain to its p-well); both stand in signoff/pending.
 
 Way 10 (`signoff sim signoff/stim.toml exits --corner CORNER --at pol=POL --at way=10`, working tree of 2026-12-21 on branch repairs, extracted core, the other blocks from their schematics; E_R at the exit read from each run's raw file):
 

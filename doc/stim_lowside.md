@@ -35,7 +35,7 @@ stim_cascode is one nfet_g5v0d10v5 from DT to DX with its gate at LVDD. It holds
 | SWD0, SWD1 | W 120 um, L 0.5 um | 22 Ohm at ss_hot, with the cascode 41 Ohm, under 45 Ohm |
 | cascode | W 500 um, L 0.5 um | 19 Ohm at ss_hot at 1.125 mA |
 | well switches to DX | W 10 um | well current of up to 0.5 mA with 5 to 20 mV of drop |
-| well switches to ground | W 16 um, 4 fingers | the well follows E to ground within about a nanosecond when an exit closes SWG as SWD opens (doc/failures/exits-swd-well-lags-ground.md) |
+| well switches to ground | W 4 um | leakage only |
 | shifter pull-downs | W 4 um | flip the W 1 um, L 1 um cross-coupled loads with 1.62 V of gate drive |
 
 ## Results

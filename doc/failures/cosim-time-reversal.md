@@ -47,6 +47,7 @@ copies of the tree, every corner of pulse_r with and without the fault (`signoff
 | 1.2 times the cells' delays, d_cosim 300 ps | met at every corner, the same fs_err_pct as the CI run to 0.001 points | missed at every corner, 99.98 to 99.99% |
 
 A longer d_cosim delay moved all of the logic's outputs behind CMP together, and the handover register then missed its
-arming as in stim_ctrl-handover-register-race.md, which the cells' skews avoid. pulse_r now takes 1.2 times the
-typical Liberty delays, between the typical and the slow corner's. This works round a fault of the interface between
-ngspice and Icarus, which we have not found; the model's pulse and the exits stay in zero time.
+arming as in stim_ctrl-handover-register-race.md, which the cells' skews avoid. pulse_r took 1.2 times the typical
+Liberty delays in the CI run of a8d5da1, where the fault was caught at every corner. That works round a fault of the
+interface between ngspice and Icarus, which we have not found. It went out again with the wider well-off switches,
+because the time reversal came only with them; pulse_r is back on the cells' delays.

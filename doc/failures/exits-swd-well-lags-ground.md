@@ -22,8 +22,15 @@ both drives on the same edge it has none.
 | after, layout redrawn (`signoff sim signoff/stim.toml exits --corner ff_hot --at pol=1 --at way=3`) | W 16 um, 4 fingers | 0.167 V | |
 | the same, way 7 | W 16 um, 4 fingers | 0.168 V | |
 
-## Fix
+## Fix, taken out again
 
-The well-off switches are now W 16 um in four fingers of 4 um, in the schematic and in layout/stim_core.tcl, which
-keeps their footprint's height. The core stays DRC clean and LVS matched (`signoff run signoff/core.toml --only
-lvs,drc`). The fix does not rely on the order in which the logic's drives arrive.
+The well-off switches were made W 16 um in four fingers of 4 um, in the schematic and in layout/stim_core.tcl, which
+keeps their footprint's height. The core stayed DRC clean and LVS matched (`signoff run signoff/core.toml --only
+lvs,drc`), and all 80 exit cases held at most 0.245 V (`signoff sim signoff/stim.toml exits`, working tree).
+
+In the fresh-clone CI runs with the wider switches, pulse_rc at tt (KLU, default reltol and chgtol, steps of at most
+20 ns, commit a8d5da1) then saw the handover register miss its clock edge at 183.125 us with D high: the handover
+came late, q_err_pct was 13.8 and recover_us 36.9. In the run of f096425 the planted fault highside_cascode_gate
+stopped pulse_r at ss_hot on a time reversal in Icarus (failures/cosim-time-reversal.md). We had no time left to trace
+either, so the circuits went back to those of the last landing, and exit_junction stands in signoff/pending again. The
+change stays the first candidate for the row; it needs pulse_rc at every corner before it lands.
