@@ -22,7 +22,7 @@ One biphasic constant-current stimulator channel for an implantable neuromodulat
 
 ## Results
 
-Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run with an empty HOME, on commit 5597038 (later commits change documents only). On 8 cores the run took 1,758 s of wall time and 9,331 s of CPU time (GNU time's user time around `make test`, every simulation, build and tool included; 206 s more of system time); its longest simulation was pulse_rc at ff_hot, 1,090 s of ngspice. .ci/run prints all three. core ends in SIGNOFF PASS: DRC and LVS clean, its extraction, core_full_scale, and its layout fault caught. stim ends in SIGNOFF OPEN: 38 of 44 rows met, and the six missed (lv_rating, junction, channel_lv, exit_lv, exit_junction, register_moves) all stand in signoff/pending with their reasons. Its three faults (two in circuits, one in the logic) are caught. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. pulse_rc, the reference run of the whole channel, and idle simulate the logic as the kit's cells extracted from their own layout, with TEST, TCLK and SCAN_EN tied low in pulse_rc as it drives them, which the Makefile proves equal to the whole netlist. exits, pulse_r and the transistor runs of model and testmode run the same gate netlist event-driven in Icarus inside ngspice, between extracted kit cells on every pin of the logic (doc/cosim.md), because their rows judge only the channel's own devices. Every run that simulates the logic's registers as kit cells counts the registers that move without their edge (rows register_moves, register_misses and idle_register_moves). The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
+Every figure is from `signoff run` (signoff 1.6c) on signoff/stim.toml and signoff/core.toml in a fresh clone through .ci/run with an empty HOME, on commit c4362dc (later commits change documents only). On 8 cores the run took 1,900 s of wall time and 10,282 s of CPU time (GNU time's user time around `make test`, every simulation, build and tool included; 255 s more of system time); its longest simulation was pulse_rc at ff_hot, 1,117 s of ngspice. .ci/run prints all three. core ends in SIGNOFF PASS: DRC and LVS clean, its extraction, core_full_scale, and its layout fault caught. stim ends in SIGNOFF OPEN: 38 of 44 rows met, and the six missed (lv_rating, junction, channel_lv, exit_lv, exit_junction, register_moves) all stand in signoff/pending with their reasons. Its three faults (two in circuits, one in the logic) are caught. The core (stim_dac, stim_cascode, stim_lowside) is simulated from its extracted layout, capacitance only (make layout). stim_highside, stim_comp and stim_dummy are schematics with estimated wire loads. pulse_rc, the reference run of the whole channel, and idle simulate the logic as the kit's cells extracted from their own layout, with TEST, TCLK and SCAN_EN tied low in pulse_rc as it drives them, which the Makefile proves equal to the whole netlist. exits, pulse_r and the transistor runs of model and testmode run the same gate netlist event-driven in Icarus inside ngspice, between extracted kit cells on every pin of the logic (doc/cosim.md), because their rows judge only the channel's own devices. Every run that simulates the logic's registers as kit cells counts the registers that move without their edge (rows register_moves, register_misses and idle_register_moves). The rows fire_mismatch and startup_* run on the leaf schematics. model and testmode compare the model, from each corner's block runs, with the whole channel on transistors. logic_* run the RTL in Icarus around the model, and flow_drc and slack_* come from the kit's stock OpenROAD flow.
 
 Limits are the specification's. The rows channel_*, rest_grounded, register_*, idle_register_moves, exit_*, startup_* and fire_mismatch are the project's own. They hold the channel's own devices apart from the kit cells, hold the logic's registers to their own edges, cover every way into rest and the start-up of self-biased blocks, and check the firing point under mismatch. A range is the spread over the row's cases or samples at that corner, and a blank cell is a corner that the row does not name. Rows marked pending stand in signoff/pending with their reasons. signoff/pending also holds the open design findings that no row judges: the high-side switches' power-up order, the ground order beyond compliance, a second off sense for the high-side switches, the dummy after a one-clock rest, a pulse started too soon after a production test, and the DAC's overshoot at the start of phase 2, which hands over early on 2 kOhm + 33 nF (doc/electrode_sweep.md).
 
@@ -42,15 +42,15 @@ Limits are the specification's. The rows channel_*, rest_grounded, register_*, i
 | hv_vds | hv_vds_max_v (V) | 10.5 | 9.55 | 9.03 | 9.02 | 10 | extracted core | met |
 | junction | fwd_max_v (V), kit cells included | 0.3 | 0.538 | 0.57 | 0.496 | 0.416 | extracted core, extracted kit cells | missed, pending |
 | channel_junction | fwd_analog_max_v (V), channel devices | 0.3 | 0.195 | 0.205 | 0.162 | 0.167 | extracted core | met |
-| net_charge | net_q_pct (%) | 1 | 0.000154 | 0.000965 | 0.000798 | 0.000722 | extracted core | met |
+| net_charge | net_q_pct (%) | 1 | 0.000154 | 0.000959 | 0.000798 | 0.000722 | extracted core | met |
 | fire | fire_v (V) | 0.1 to 0.25 | 0.153 | 0.167 | 0.181 | 0.137 | extracted core | met |
-| recover | recover_us (us) | 1 | 0.0821 | 0.092 | 0.0976 | 0.275 | extracted core | met |
+| recover | recover_us (us) | 1 | 0.0821 | 0.089 | 0.0976 | 0.275 | extracted core | met |
 | rest_grounded | rest_open_ns (ns) | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | register_moves | pulse_rc register_moves (moves), kit cells | 0 | 0 | 0 | 0 | 1 | extracted core, extracted kit cells | missed, pending |
 | register_misses | pulse_rc register_misses (edges), kit cells | 0 | 0 | 0 | 0 | 0 | extracted core, extracted kit cells | met |
 | idle_register_moves | idle register_moves (moves), kit cells | 0 | 0 | 0 | 0 | 0 | extracted core, extracted kit cells | met |
 | idle | i_na (nA) | 100 | 6.99 |  |  |  | extracted core | met |
-| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.753 | 0.693 | 0.799 | 0.843 | model against transistors, extracted core, logic event-driven | met |
+| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.752 | 0.693 | 0.8 | 0.843 | model against transistors, extracted core, logic event-driven | met |
 | testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core, logic event-driven | met |
 | logic_bench | logic failures (checks) | 0 | 0 |  |  |  | RTL and model | met |
 | logic_reset | logic reset_unknown (outputs) | 0 | 0 |  |  |  | RTL | met |
@@ -58,7 +58,7 @@ Limits are the specification's. The rows channel_*, rest_grounded, register_*, i
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
 | exit_low | exits e_low_v (V), 20 cases | -0.3 at least | -0.179 to -0.0177 | -0.17 to -0.0178 | -0.155 to -0.0218 | -0.147 to -0.0185 | extracted core, logic event-driven | met |
-| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.176 to 0.113 | -0.174 to 0.0558 | -0.207 to 0.0424 | -0.187 to 0.124 | extracted core, logic event-driven | met |
+| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.179 to 0.113 | -0.176 to 0.0562 | -0.207 to 0.0424 | -0.187 to 0.124 | extracted core, logic event-driven | met |
 | exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.92 | 1.64 to 1.74 | 1.64 to 1.72 | 2.01 to 2.14 | extracted core, logic event-driven | missed, pending |
 | exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.09 to 5.16 | 5.23 to 5.37 | 5.11 to 5.16 | 5.15 to 5.19 | extracted core, logic event-driven | met |
 | exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.61 | 9.01 to 9.06 | 9.01 to 9.04 | 10 to 10.1 | extracted core, logic event-driven | met |

@@ -163,7 +163,7 @@ Every way into rest (the end of phase 2; RST_N low and an illegal STATE sequence
 
 ## Results and simulation cost
 
-Every row's figure at each corner, from `signoff run` on both configurations in a fresh clone through .ci/run, commit 5597038, with an empty HOME. The Netlist column says what each row simulates: the extracted core (with the other blocks as schematics), with the logic as extracted kit cells or event-driven in Icarus (cosim.md), the leaf schematics, the model against the transistors, the RTL, or the routed logic. A range is the spread over the row's cases or samples; a blank cell is a corner that the row does not name. core ended in SIGNOFF PASS and stim in SIGNOFF OPEN, with the six missed rows in signoff/pending.
+Every row's figure at each corner, from `signoff run` on both configurations in a fresh clone through .ci/run, commit c4362dc, with an empty HOME. The Netlist column says what each row simulates: the extracted core (with the other blocks as schematics), with the logic as extracted kit cells or event-driven in Icarus (cosim.md), the leaf schematics, the model against the transistors, the RTL, or the routed logic. A range is the spread over the row's cases or samples; a blank cell is a corner that the row does not name. core ended in SIGNOFF PASS and stim in SIGNOFF OPEN, with the six missed rows in signoff/pending.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -181,15 +181,15 @@ Every row's figure at each corner, from `signoff run` on both configurations in 
 | hv_vds | hv_vds_max_v (V) | 10.5 | 9.55 | 9.03 | 9.02 | 10 | extracted core | met |
 | junction | fwd_max_v (V), kit cells included | 0.3 | 0.538 | 0.57 | 0.496 | 0.416 | extracted core, extracted kit cells | missed, pending |
 | channel_junction | fwd_analog_max_v (V), channel devices | 0.3 | 0.195 | 0.205 | 0.162 | 0.167 | extracted core | met |
-| net_charge | net_q_pct (%) | 1 | 0.000154 | 0.000965 | 0.000798 | 0.000722 | extracted core | met |
+| net_charge | net_q_pct (%) | 1 | 0.000154 | 0.000959 | 0.000798 | 0.000722 | extracted core | met |
 | fire | fire_v (V) | 0.1 to 0.25 | 0.153 | 0.167 | 0.181 | 0.137 | extracted core | met |
-| recover | recover_us (us) | 1 | 0.0821 | 0.092 | 0.0976 | 0.275 | extracted core | met |
+| recover | recover_us (us) | 1 | 0.0821 | 0.089 | 0.0976 | 0.275 | extracted core | met |
 | rest_grounded | rest_open_ns (ns) | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | register_moves | pulse_rc register_moves (moves), kit cells | 0 | 0 | 0 | 0 | 1 | extracted core, extracted kit cells | missed, pending |
 | register_misses | pulse_rc register_misses (edges), kit cells | 0 | 0 | 0 | 0 | 0 | extracted core, extracted kit cells | met |
 | idle_register_moves | idle register_moves (moves), kit cells | 0 | 0 | 0 | 0 | 0 | extracted core, extracted kit cells | met |
 | idle | i_na (nA) | 100 | 6.99 |  |  |  | extracted core | met |
-| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.753 | 0.693 | 0.799 | 0.843 | model against transistors, extracted core, logic event-driven | met |
+| model | model q_err_pct (%), scaled series-RC pulse | 3 | 0.752 | 0.693 | 0.8 | 0.843 | model against transistors, extracted core, logic event-driven | met |
 | testmode | testmode count_err (counts), HVDD 9.0 V | 2 | 1 | 1 | 1 | 1 | model against transistors, extracted core, logic event-driven | met |
 | logic_bench | logic failures (checks) | 0 | 0 |  |  |  | RTL and model | met |
 | logic_reset | logic reset_unknown (outputs) | 0 | 0 |  |  |  | RTL | met |
@@ -197,7 +197,7 @@ Every row's figure at each corner, from `signoff run` on both configurations in 
 | slack_slow | flow slack_slow_ns (ns), 5% derate | 0 at least | 0.394 |  |  |  | routed logic | met |
 | slack_fast | flow slack_fast_ns (ns), 5% derate | 0 at least | 0.198 |  |  |  | routed logic | met |
 | exit_low | exits e_low_v (V), 20 cases | -0.3 at least | -0.179 to -0.0177 | -0.17 to -0.0178 | -0.155 to -0.0218 | -0.147 to -0.0185 | extracted core, logic event-driven | met |
-| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.176 to 0.113 | -0.174 to 0.0558 | -0.207 to 0.0424 | -0.187 to 0.124 | extracted core, logic event-driven | met |
+| exit_high | exits e_high_v (V) above HVDD, 20 cases | 0.25 | -0.179 to 0.113 | -0.176 to 0.0562 | -0.207 to 0.0424 | -0.187 to 0.124 | extracted core, logic event-driven | met |
 | exit_lv | exits lv_analog_max_v (V) | 1.98 | 1.83 to 1.92 | 1.64 to 1.74 | 1.64 to 1.72 | 2.01 to 2.14 | extracted core, logic event-driven | missed, pending |
 | exit_hv_vgs | exits hv_vgs_analog_max_v (V) | 5.5 | 5.09 to 5.16 | 5.23 to 5.37 | 5.11 to 5.16 | 5.15 to 5.19 | extracted core, logic event-driven | met |
 | exit_hv_vds | exits hv_vds_analog_max_v (V) | 10.5 | 9.51 to 9.61 | 9.01 to 9.06 | 9.01 to 9.04 | 10 to 10.1 | extracted core, logic event-driven | met |
@@ -217,16 +217,16 @@ Every row's figure at each corner, from `signoff run` on both configurations in 
 
 The channel benches use Gear integration and gmin at 1e-10 S. pulse_rc runs on KLU at the default reltol with steps of at most 20 ns: ngspice retries a rejected step from the iterate that failed, and longer steps near the comparator's trip set the handover register with no edge (failures/register-flips-rejected-step.md). `make order` shows its rows unchanged under the sparse solver and with the netlists' element order reversed (order.md). pulse_r, the exits and the transistor runs of model and testmode run the logic event-driven in Icarus at the default reltol (cosim.md). The smaller benches' settings and their cost are in cost.md.
 
-The CI run that the README names took 1,758 s on 8 cores and 9,331 s of CPU time in all (GNU time's user time around `make test`). Cost by bench, as CPU time where we have it:
+The CI run that the README names took 1,900 s on 8 cores and 10,282 s of CPU time in all (GNU time's user time around `make test`). Cost by bench, as CPU time where we have it:
 
 | Bench | Runs in the check | CPU s a run | CPU s in all | From |
 |---|---|---|---|---|
-| pulse_rc | 4 | 918 to 1,090 | 3,972 | ngspice's analysis time in the CI run, one run a core, so about its CPU time |
+| pulse_rc | 4 | 981 to 1,117 | 4,202 | ngspice's analysis time in the CI run, one run a core, so about its CPU time |
 | exits | 80 | 17 | 1,360 | cost.md, tt |
 | testmode | 4 | about 280 (65 to 86 of them the transistor run) | about 1,100 | the transistor run's analysis time in the CI run, and about 200 s of block runs (cosim.md) |
 | model | 4 | about 280 | about 1,100 | cosim.md, tt |
-| idle | 4 | 58 to 168 | 486 | analysis time in the CI run |
-| pulse_r | 8 (4 and its fault) | 25 to 29 | about 220 | analysis time in the CI run |
+| idle | 4 | 58 to 166 | 476 | analysis time in the CI run |
+| pulse_r | 8 (4 and its fault) | 31 to 38 | about 220 | analysis time in the CI run |
 | fire | 240 | 1.0 | 240 | cost.md, tt |
 | dnl | 30 | 5.5 | 165 | cost.md, tt |
 | startup_dac, startup_highside, core | 16 | 1 to 3 | 30 | cost.md, tt |
