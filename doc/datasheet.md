@@ -226,7 +226,7 @@ The CI run that the README names took 1,900 s on 8 cores and 10,282 s of CPU tim
 | testmode | 4 | about 280 (65 to 86 of them the transistor run) | about 1,100 | the transistor run's analysis time in the CI run, and about 200 s of block runs (cosim.md) |
 | model | 4 | about 280 | about 1,100 | cosim.md, tt |
 | idle | 4 | 58 to 166 | 476 | analysis time in the CI run |
-| pulse_r | 8 (4 and its fault) | 31 to 38 | about 220 | analysis time in the CI run |
+| pulse_r | 8 (4 and its fault) | 31 to 38 | about 270 | analysis time in the CI run |
 | fire | 240 | 1.0 | 240 | cost.md, tt |
 | dnl | 30 | 5.5 | 165 | cost.md, tt |
 | startup_dac, startup_highside, core | 16 | 1 to 3 | 30 | cost.md, tt |
