@@ -71,7 +71,8 @@ The cause of the long trial steps lies in the truncation test. ngspice bounds th
 reltol times the larger of the charge and chgtol, which defaults to 10 fC. The kit cells' nodes carry a few fF
 (their extracted capacitances and gates of 0.36 to 1 um by 0.15 um), a few fC at most at 1.8 V, so the test allowed
 them errors of several times reltol, steps ran across their edges, and the iterates of a step that failed to
-converge could swing a whole latch. With chgtol at 1 fC no register moved at any corner in the runs below.
+converge could swing a whole latch. With chgtol at 1 fC no register moved at any corner in the runs of the table
+below; the CI run after them found one at ff_hot ("Attempt 2 in the CI run").
 
 Attempt 2, every run on a copy of the CI run's pulse_rc deck (commit 5597038, extracted core, extracted kit cells)
 with the options changed, `ngspice -b` under GNU time on cores shared by five to seven such runs, register_moves from
@@ -114,7 +115,8 @@ corner, and the CI run that the README names gives its figures.
 The fresh-clone CI run of f096425 (chgtol at 1 fC, steps of at most 100 ns, the core with the wider well-off
 switches) lost the handover at ff_hot: the handover register (dfrtp_1) set at 184.449 us with its clock at 0.5 uV,
 CMP never crossed half the supply, and fire and recover had no value. tt, ss_cold and ss_hot gave 0 moves. On a copy
-of that ff_hot deck (`ngspice -b`, shared cores):
+of that ff_hot deck (`ngspice -b`, shared cores); the copy of the earlier ff_hot deck, on the core as it was, had
+moved none with the same settings, and we have not traced what the wider switches changed at the trip:
 
 | Options beyond gear, gmin 1e-10, klu | Largest step | CPU s | register_moves | fire_v (V) |
 |---|---|---|---|---|
